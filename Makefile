@@ -1,0 +1,40 @@
+# Cavot build and checks
+
+SHELL := /bin/bash
+IVERILOG ?= iverilog
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all test blocks trim sweep clean
+
+all: build/cavot_trim_cosim.vvp
+
+# search logic for d_cosim
+build/cavot_trim_cosim.vvp: rtl/cavot_trim.sv rtl/cavot_trim_cosim.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -s cavot_trim_cosim -o $@ $^
+
+# block testbenches at tt
+blocks:
+	ngspice -b tests/blocks/d2s_tt.sp
+	ngspice -b tests/blocks/trim_driver_tt.sp
+
+# CI: measurement tests, logic testbench and d_cosim bridge, blocks, signoff, open items
+test: all
+	tclsh tests/tcl/run.tcl
+	tclsh tests/logic/run.tcl
+	ngspice -b tests/logic/cosim_smoke.sp
+	$(MAKE) blocks
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# production procedure: VCONT at 0.6 V, the search, code and VALID from the pins
+trim: all
+	signoff sim signoff/cavot.toml search --corner $(CORNER)
+
+# frequency and KVCO against VCONT for every code
+sweep: all
+	signoff sim benches/sweep.toml sweep --corner $(CORNER)
+
+clean:
+	rm -rf build

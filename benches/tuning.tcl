@@ -1,0 +1,140 @@
+# Cavot tuning bench
+
+source [file join [file dirname [info script]] .. tcl bench.tcl]
+
+set vdd [bench::vdd]
+set half [expr {$vdd / 2.0}]
+
+# Codes the search can land on
+set frequencies [bench::code_frequencies 0.6]
+bench::print_codes $frequencies
+set landing [measure::landing_codes $frequencies]
+bench::say "landing codes: $landing"
+if {[catch {measure::visited_max $frequencies} visited]} {
+    bench::say "highest frequency the search visits is unknown: $visited"
+} else {
+    bench::say "highest frequency the search visits [format %.1f [expr {$visited / 1e6}]] MHz"
+    bench::figure visited_max_mhz [expr {$visited / 1e6}]
+}
+
+# Judge only landing codes with a steady clock at 0.6 V
+set judged {}
+foreach code $landing {
+    if {[lindex $frequencies $code] eq "none"} {
+        bench::say "landing code $code has no steady clock at 0.6 V, so the band rows cannot be judged"
+    } else {
+        lappend judged $code
+    }
+}
+set complete [expr {[llength $judged] == [llength $landing]}]
+
+# With no code to judge, sweep the one nearest 500 MHz, or 15, for the record only
+set sweeps $judged
+if {[llength $sweeps] == 0} {
+    set nearest 15
+    set best inf
+    for {set code 0} {$code < 16} {incr code} {
+        set f [lindex $frequencies $code]
+        if {$f ne "none" && abs($f - 500e6) < $best} {
+            set best [expr {abs($f - 500e6)}]
+            set nearest $code
+        }
+    }
+    set sweeps $nearest
+    bench::say "sweeping code $nearest for the record; it is not judged"
+}
+
+set worst [dict create f_top inf f_bottom 0 kvco 0 swing inf start 0 settle 0]
+set all_measured $complete
+set start_failed 0
+foreach code $sweeps {
+    # Sweep 0.2 to 1.0 V
+    set result [bench::sweep $code]
+    dict set worst settle [expr {max([dict get $worst settle], [dict get $result gate_settle])}]
+    set sweep {}
+    foreach {vcont f swing} [dict get $result points] {
+        dict set worst swing [expr {min([dict get $worst swing], $swing)}]
+        if {$f eq ""} {
+            set all_measured 0
+        } else {
+            lappend sweep $vcont $f
+        }
+    }
+    if {[llength $sweep] < 4} {
+        bench::say "code $code gives fewer than two measured sweep points"
+        set all_measured 0
+        continue
+    }
+
+    # Band, KVCO
+    if {[llength $sweep] == 34} {
+        set edges [measure::band_edges $sweep]
+        dict set worst f_top [expr {min([dict get $worst f_top], [dict get $edges f_top])}]
+        dict set worst f_bottom [expr {max([dict get $worst f_bottom], [dict get $edges f_bottom])}]
+        set ratio [measure::kvco_ratio $sweep]
+        dict set worst kvco [expr {max([dict get $worst kvco], $ratio)}]
+        bench::say "code $code: f(0.2 V) [format %.1f [expr {[dict get $edges f_top] / 1e6}]] MHz, f(1.0 V) [format %.1f [expr {[dict get $edges f_bottom] / 1e6}]] MHz, KVCO ratio [format %.3f $ratio]"
+    }
+
+    # Enable steps at the band edges
+    foreach target {700e6 350e6} {
+        set vcont 0.2
+        foreach {v1 f1} [lrange $sweep 0 end-2] {v2 f2} [lrange $sweep 2 end] {
+            if {$v2 eq ""} {
+                break
+            }
+            if {($f1 - $target) * ($f2 - $target) <= 0 && $f1 != $f2} {
+                set vcont [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
+                break
+            }
+            if {$f2 > $target} {
+                set vcont $v2
+            }
+        }
+        set vcont [format %.4f $vcont]
+        set name start[expr {int($target / 1e6)}]_$code
+        set body [bench::fixture $vcont "PWL(0 0 5n 0 5.1n $vdd)" [bench::trim_sources $code]]
+        set control "save v(OUT_I) v(EN) i(VDD)
+tran 10p 60n
+wrdata $name.txt v(OUT_I) v(EN) i(VDD)"
+        set data [bench::run $name [bench::deck "Cavot enable at VCONT $vcont, code $code" $body $control] $name.txt]
+        set time [measure::column $data time]
+        set out [measure::column $data v(out_i)]
+        if {[catch {measure::startup_time $time [measure::column $data v(en)] $out $vdd} start]} {
+            bench::say "code $code, enable at $vcont V: no start-up time ($start)"
+            set start_failed 1
+            continue
+        }
+        dict set worst start [expr {max([dict get $worst start], $start)}]
+        bench::say "code $code, enable at $vcont V ([expr {int($target / 1e6)}] MHz): starts in [format %.2f [expr {$start * 1e9}]] ns"
+        if {$target == 700e6} {
+            lassign [measure::last_periods $time $out $vdd 8] from to
+            set idd [expr {-[measure::mean $time [measure::column $data i(vdd)] $from $to]}]
+            bench::say "code $code: supply current [format %.3f [expr {$idd * 1e3}]] mA at $vcont V"
+            if {![dict exists $worst idd] || $idd > [dict get $worst idd]} {
+                dict set worst idd $idd
+            }
+        }
+    }
+}
+
+# Worst over the landing codes
+if {$all_measured && $complete && [dict get $worst kvco] > 0} {
+    bench::figure f_top_mhz [expr {[dict get $worst f_top] / 1e6}]
+    bench::figure f_bottom_mhz [expr {[dict get $worst f_bottom] / 1e6}]
+    bench::figure kvco_ratio [dict get $worst kvco]
+} else {
+    bench::say "a sweep point gave no settled clock, so band and KVCO are not printed"
+}
+if {!$complete} {
+    bench::say "not every landing code was judged, so no figure of the band rows is printed"
+    exit 0
+}
+if {[dict exists $worst idd]} {
+    bench::figure idd_700_ma [expr {[dict get $worst idd] * 1e3}]
+}
+if {!$start_failed} {
+    bench::figure t_start_ns [expr {[dict get $worst start] * 1e9}]
+}
+bench::figure min_swing_pct [dict get $worst swing]
+bench::figure gate_settle_ns [expr {[dict get $worst settle] * 1e9}]

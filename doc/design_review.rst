@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan, and again for the cases below.
+Each finding has a failing case, the fix taken, and the test or run that shows it.
+A run named here is a bench of ``signoff/cavot.toml`` unless it says otherwise.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Only 40 ns of settled OUT_I after DONE, so no landing below about 500 MHz gave a figure.
+     - high
+     - The search bench runs 60 ns past DONE and measures 20 periods.
+     - ``search`` prints ``periods``. With fewer than 20 it prints no ``error_pct``, and the row fails.
+   * - 2
+     - At ss_cold near VCONT 1.0 V the loads are below threshold, so a cell can latch and the ring stop.
+     - high
+     - The cross-coupled pair is small enough that the tail always overturns it, and a PMOS current floor of a quarter of the tail on each output keeps the outputs from collapsing.
+     - ``tuning`` sweeps to 1.0 V at every corner and prints ``min_swing_pct`` over the whole span.
+   * - 3
+     - The untrimmed spread is near 3, not 2, and the extremes are ss_cold and ff_hot.
+     - high
+     - Low-threshold loads and the centred search threshold. The spread is measured before the trim is sized.
+     - ``tuning`` at ss_cold and ff_hot, recorded in ``doc/failures.md``. ``search`` prints ``untrimmed_pct`` at every corner.
+   * - 4
+     - The tuning-shape budget did not close, and the cross-coupled pair pulls the two ends apart.
+     - high
+     - Budgets restated as f(0.2 V) >= 1.53 f(0.6 V) and f(1.0 V) <= 0.65 f(0.6 V); pair and load length chosen from a measurement at both ends.
+     - The same two ``tuning`` runs, which print f at 0.2, 0.6 and 1.0 V for every landing code.
+   * - 5
+     - The band rows were judged at one code, while the search can land on its neighbour.
+     - medium
+     - The tuning bench finds every code the search can land on, from each code's measured frequency, and reports the worst.
+     - ``tuning`` prints the landing codes it judged.
+   * - 6
+     - DONE rises on a dead or out-of-range ring.
+     - medium
+     - A check count at the final code sets VALID only within 29 to 35.
+     - ``tests/logic/cavot_trim_tb.sv`` cases with a stopped VCO, one too slow at 1111 and one too fast at 0000, each ending with VALID low.
+   * - 7
+     - OUT_I carried the logic's input load and OUT_Q did not.
+     - medium
+     - VCO_CLK comes from OUT_I through a tap buffer, and OUT_Q has an identical unloaded buffer.
+     - ``quadrature`` and every other bench load VCO_TAP with a kit clock buffer and 5 fF, and both outputs with 20 fF and a clkbuf_4.
+   * - 8
+     - With EN low the converter outputs rested at mid-rail.
+     - medium
+     - EN holds both converter outputs low.
+     - ``search`` checks that VCO_TAP is low before EN rises and fails otherwise.
+   * - 9
+     - One 1.25 ns divider clock failed at the slow library and missed the fast ring.
+     - medium
+     - VCO_CLK is timed at 1.6 ns at both ss libraries and 0.8 ns at ff_n40C_1v95; the ring must stay below 625 MHz at ss and 1.25 GHz at ff during a search.
+     - ``tuning`` prints ``visited_max_mhz``. The flow bench is not built yet and stands in ``signoff/pending``.
+   * - 10
+     - The model and quadrature benches cost several times the search bench in CI.
+     - medium
+     - One transient a code with VCONT stepped; frequencies over 8 settled periods; quadrature samples at a fixed code with no search.
+     - ``.ci/run`` prints its wall time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - At ss_cold with VCONT near 0.9 V, standard-threshold selectors are off, so segment gates follow VCONT only by leakage.
+     - high
+     - The selectors' transmission gates are low-threshold devices.
+     - ``tuning`` prints ``gate_settle_ns``, the slowest settling of an enabled segment gate after each 50 mV step of the sweep, held to 5 ns by the row ``gate_settle``.
+   * - 12
+     - At fast corners the first code can run above the converter's reach, and lost edges read as slow.
+     - high
+     - A count below 12 is taken as too fast.
+     - ``tests/logic/cavot_trim_tb.sv`` has a VCO that loses edges above 800 MHz. ``tuning`` prints ``visited_max_mhz``; the swing at the visited codes is not yet a row and stands in ``signoff/pending``.
+   * - 13
+     - The trim-accuracy row tests one window phase, so a landing outside 8% can pass.
+     - high
+     - ``search.error_pct`` is the worst of the d_cosim result and the 0.6 V error of every code the search can land on.
+     - ``search`` prints both ``search_error_pct`` and ``error_pct``.

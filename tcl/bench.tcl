@@ -1,0 +1,289 @@
+# Cavot bench decks
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cells /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    # Long enough for 8 settled periods at 200 MHz after the 5 ns skip
+    variable code_hold 60e-9
+}
+
+# Read the corner that signoff sets
+proc bench::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "bench: SIGNOFF_$name is not set; run this bench through signoff"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc bench::vdd {} {
+    return [measure::Number [setting VDD] VDD]
+}
+
+proc bench::say {text} {
+    puts stderr "[setting CORNER]: $text"
+    flush stderr
+}
+
+# PWL text for a piecewise-constant level with 100 ps edges
+# hold is one time for every level, or a list with one time a level
+proc bench::steps {levels hold} {
+    if {[llength $hold] == 1} {
+        set hold [lrepeat [llength $levels] $hold]
+    }
+    set points [list 0 [lindex $levels 0]]
+    set time 0.0
+    foreach level [lrange $levels 1 end] length [lrange $hold 0 end-1] {
+        set time [expr {$time + $length}]
+        lappend points [format %.4gn [expr {$time * 1e9}]] [lindex $points end]
+        lappend points [format %.4gn [expr {($time + 100e-12) * 1e9}]] $level
+    }
+    set text "PWL("
+    foreach {t v} $points {
+        append text "$t $v "
+    }
+    return "[string trimright $text])"
+}
+
+# Whole circuit around cavot_vco
+# Sources come in through real impedance and every output drives its next stage.
+proc bench::fixture {vcont en trim} {
+    set vdd [vdd]
+    set text "* supplies and reference
+VDD VDD 0 {vdd}
+VLOAD VDDL 0 {vdd}
+IREF VDD IREF 100u
+CREF IREF 0 0.5p
+
+* control voltage from a loop filter
+VCTL VCTLS 0 $vcont
+RCTL VCTLS VCONT 1k
+CCTL VCONT 0 2p
+
+* enable
+VEN ENS 0 $en
+REN ENS EN 50
+"
+    if {$trim ne ""} {
+        append text "\n* trim code through kit buffers\n"
+        foreach bit {0 1 2 3} source $trim {
+            append text "VT$bit TS$bit 0 $source\n"
+            append text "XTB$bit TS$bit 0 0 VDD VDD TRIM$bit sky130_fd_sc_hd__buf_2\n"
+        }
+    }
+    append text "
+* macro
+XDUT VDD 0 VCONT IREF EN TRIM0 TRIM1 TRIM2 TRIM3 OUT_I OUT_Q VCO_TAP cavot_vco
+
+* output loads, each clock buffer on its own supply
+CLI OUT_I 0 20f
+XLI OUT_I 0 0 VDDL VDDL LOADI sky130_fd_sc_hd__clkbuf_4
+CLQ OUT_Q 0 20f
+XLQ OUT_Q 0 0 VDDL VDDL LOADQ sky130_fd_sc_hd__clkbuf_4
+* The tap drives the search logic's clock input.
+CLT VCO_TAP 0 5f
+XLT VCO_TAP 0 0 VDD VDD LOADT sky130_fd_sc_hd__clkbuf_1
+"
+    return $text
+}
+
+# Complete deck: signoff's header and cells, the upper levels, the bench
+proc bench::deck {title body control} {
+    variable root
+    variable cells
+    return "$title
+.include [setting HEADER]
+.include [setting NETLIST]
+.include $root/spice/cavot_ring.sp
+.include $root/spice/cavot_vco.sp
+.include $cells
+
+$body
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option interp
+$control
+.endc
+.end
+"
+}
+
+# Run one deck in the bench folder and read what it wrote
+proc bench::run {name text data} {
+    set folder [setting DIR]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    say "running $name"
+    # Run in the bench folder, so that wrdata writes there
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "bench: ngspice failed on $name ($message); see $log"
+    }
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|failed!} $line]} {
+            error "bench: $name: $line; see $log"
+        }
+    }
+    return [measure::read_wrdata [file join $folder $data]]
+}
+
+# Frequency of every code at one control voltage, codes stepped in one transient
+proc bench::code_frequencies {vcont} {
+    variable code_hold
+    set codes {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend codes $code
+    }
+    set vdd [vdd]
+    set trim {}
+    foreach bit {0 1 2 3} {
+        set levels {}
+        foreach code $codes {
+            lappend levels [expr {($code >> $bit) & 1 ? $vdd : 0}]
+        }
+        lappend trim [steps $levels $code_hold]
+    }
+    set stop [expr {16 * $code_hold}]
+    set body [fixture $vcont "PWL(0 0 1n 0 1.1n $vdd)" $trim]
+    set control "save v(OUT_I)
+tran 10p [format %.4gn [expr {$stop * 1e9}]]
+wrdata codes.txt v(OUT_I)"
+    set data [run codes [deck "Cavot code step at VCONT $vcont" $body $control] codes.txt]
+    set time [measure::column $data time]
+    set out [measure::column $data v(out_i)]
+    set frequencies {}
+    foreach code $codes {
+        set from [expr {$code * $code_hold}]
+        set to [expr {$from + $code_hold}]
+        # A code with no steady clock is kept as none; the search's count there is unknown
+        if {[catch {measure::frequency_window $time $out $vdd $from $to} result]} {
+            say "code $code at $vcont V: no steady clock ($result)"
+            lappend frequencies none
+        } else {
+            lappend frequencies [dict get $result frequency]
+        }
+    }
+    return $frequencies
+}
+
+# Log the code table
+proc bench::print_codes {frequencies} {
+    for {set code 0} {$code < 16} {incr code} {
+        set f [lindex $frequencies $code]
+        if {$f eq "none"} {
+            say "code $code at 0.6 V: no steady clock"
+        } else {
+            say "code $code at 0.6 V: [format %.2f [expr {$f / 1e6}]] MHz"
+        }
+    }
+}
+
+# Print one figure as signoff reads it
+proc bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# Trim pins for one code
+proc bench::trim_sources {code} {
+    set sources {}
+    foreach bit {0 1 2 3} {
+        lappend sources [expr {($code >> $bit) & 1 ? [vdd] : 0}]
+    }
+    return $sources
+}
+
+proc bench::Slice {time values from to} {
+    set first [expr {max([lsearch -sorted -real -bisect $time $from], 0)}]
+    set last [lsearch -sorted -real -bisect $time $to]
+    return [list [lrange $time $first $last] [lrange $values $first $last]]
+}
+
+# VCONT from 0.2 to 1.0 V in 50 mV steps, one transient
+# Returns a dict: points (VCONT f swing, f empty where no clock settled) and gate_settle
+proc bench::sweep {code} {
+    set vdd [vdd]
+
+    # Slow points near 1.0 V get more time, for 8 settled periods down to 85 MHz
+    set points {}
+    set holds {}
+    for {set step 0} {$step <= 16} {incr step} {
+        set vcont [expr {0.2 + 0.05 * $step}]
+        lappend points [format %.2f $vcont]
+        lappend holds [expr {$vcont < 0.775 ? 45e-9 : 110e-9}]
+    }
+    set stop [tcl::mathop::+ {*}$holds]
+
+    # Probe the highest enabled segment gate
+    set on ""
+    foreach bit {3 2 1 0} {
+        if {($code >> $bit) & 1} {
+            set on G$bit
+            break
+        }
+    }
+    set probe [expr {$on eq "" ? "" : " v(XDUT.$on)"}]
+    set body [fixture [steps $points $holds] "PWL(0 0 1n 0 1.1n $vdd)" [trim_sources $code]]
+    set control "save v(OUT_I) v(OUT_Q) v(VCONT)$probe
+tran 10p [format %.6gn [expr {$stop * 1e9}]]
+wrdata sweep$code.txt v(OUT_I) v(OUT_Q) v(VCONT)$probe"
+    set data [run sweep$code [deck "Cavot VCONT sweep, code $code" $body $control] sweep$code.txt]
+    set time [measure::column $data time]
+    set out_i [measure::column $data v(out_i)]
+    set out_q [measure::column $data v(out_q)]
+    set control_node [measure::column $data v(vcont)]
+    if {$on ne ""} {
+        set gate [measure::column $data v(xdut.[string tolower $on])]
+    }
+
+    set result {}
+    set worst_settle 0.0
+    set index 0
+    set to 0.0
+    foreach vcont $points hold $holds {
+        set from $to
+        set to [expr {$from + $hold}]
+        lassign [Slice $time $out_i $from $to] t_i w_i
+        lassign [Slice $time $out_q $from $to] t_q w_q
+        if {[catch {dict get [measure::frequency_window $time $out_i $vdd $from $to] frequency} f]} {
+            # A stopped clock keeps only what is left of its swing
+            say "code $code, VCONT $vcont: no settled clock ($f)"
+            set f ""
+            set swing [expr {([tcl::mathfunc::max {*}$w_i] - [tcl::mathfunc::min {*}$w_i]) / $vdd * 100.0}]
+        } else {
+            set swing [measure::min_swing_pct $t_i $w_i $w_q $vdd]
+            say "code $code, VCONT $vcont: [format %.2f [expr {$f / 1e6}]] MHz, swing [format %.1f $swing] %"
+        }
+        lappend result $vcont $f $swing
+
+        # Time for the segment gate to follow this step
+        if {$on ne "" && $index > 0} {
+            set settled $to
+            foreach t [lreverse $time] g [lreverse $gate] c [lreverse $control_node] {
+                if {$t > $to} {
+                    continue
+                }
+                if {$t < $from || abs($g - $c) > 2e-3} {
+                    break
+                }
+                set settled $t
+            }
+            set worst_settle [expr {max($worst_settle, $settled - $from)}]
+        }
+        incr index
+    }
+    return [dict create points $result gate_settle $worst_settle]
+}

@@ -1,0 +1,299 @@
+// Cavot trim search testbench
+
+`timescale 1ns/1ps
+
+module cavot_trim_tb;
+
+    localparam real REF_PERIOD_NS = 32.0;
+    localparam int  DONE_TIMEOUT  = 100;
+    localparam real PERIODS_MIN   = 62.0;
+    localparam real PERIODS_MAX   = 63.0;
+
+    logic       CLK_REF = 1'b0;
+    logic       RST_N   = 1'b0;
+    logic       START   = 1'b0;
+    logic       VCO_CLK = 1'b1;
+    logic [3:0] TRIM;
+    logic       DONE;
+    logic       VALID;
+
+    cavot_trim dut (
+        .CLK_REF (CLK_REF),
+        .RST_N   (RST_N),
+        .START   (START),
+        .VCO_CLK (VCO_CLK),
+        .TRIM    (TRIM),
+        .DONE    (DONE),
+        .VALID   (VALID)
+    );
+
+    // behavioural VCO settings
+    // A frequency at or below zero holds VCO_CLK at stop_level. Above lost_mhz the
+    // output converter divides the ring by edge_divisor, and passes nothing if it is 0.
+    real  vco_base_mhz = 0.0;
+    real  vco_step     = 0.08;
+    real  lost_mhz     = 0.0;
+    int   edge_divisor = 8;
+    logic stop_level   = 1'b1;
+
+    int  failures        = 0;
+    int  unknown_outputs = 0;
+    bit  watch_unknowns  = 1'b0;
+    real done_time       = -1.0;
+    int  highest_count   = 0;
+    int  gated_edges     = 0;
+
+    function automatic real ring_mhz(input logic [3:0] code);
+        int level;
+        level = $isunknown(code) ? 0 : int'(code);
+        if (vco_base_mhz <= 0.0)
+            return 0.0;
+        return vco_base_mhz * ((1.0 + vco_step) ** level);
+    endfunction
+
+    function automatic real output_mhz(input logic [3:0] code);
+        real ring;
+        ring = ring_mhz(code);
+        if ((lost_mhz > 0.0) && (ring > lost_mhz))
+            return (edge_divisor > 0) ? ring / edge_divisor : 0.0;
+        return ring;
+    endfunction
+
+    function automatic int unknown_bits();
+        int total;
+        logic [5:0] outputs;
+        outputs = {TRIM, DONE, VALID};
+        total = 0;
+        for (int i = 0; i < 6; i++)
+            if ($isunknown(outputs[i]))
+                total++;
+        return total;
+    endfunction
+
+    // bench reference clock
+    always #(REF_PERIOD_NS / 2.0) CLK_REF = ~CLK_REF;
+
+    // behavioural VCO
+    initial
+        forever begin
+            real frequency;
+            frequency = output_mhz(TRIM);
+            if (frequency <= 0.0) begin
+                VCO_CLK = stop_level;
+                #1.0;
+            end else begin
+                #(500.0 / frequency) VCO_CLK = ~VCO_CLK;
+            end
+        end
+
+    // record DONE and the counts read by the search
+    always @(posedge DONE)
+        done_time = $realtime;
+
+    always @(posedge CLK_REF)
+        if (dut.busy && (dut.phase == 4'd11) && (int'(dut.count_sample) > highest_count))
+            highest_count = int'(dut.count_sample);
+
+    always @(posedge dut.vco_gated)
+        gated_edges++;
+
+    // count unknown outputs once reset has been released
+    always @(negedge CLK_REF)
+        if (watch_unknowns)
+            unknown_outputs += unknown_bits();
+
+    task automatic fail(input string message);
+        failures++;
+        $display("  FAIL: %s", message);
+    endtask
+
+    task automatic set_vco(input real base_mhz, input real step, input real lost,
+                           input int divisor);
+        vco_base_mhz = base_mhz;
+        vco_step     = step;
+        lost_mhz     = lost;
+        edge_divisor = divisor;
+    endtask
+
+    // pulse START away from the CLK_REF edges
+    task automatic pulse_start(output real start_time);
+        @(negedge CLK_REF);
+        #7.3;
+        START      = 1'b1;
+        start_time = $realtime;
+        #100.0;
+        START = 1'b0;
+    endtask
+
+    // wait for DONE, counting periods
+    task automatic wait_done(input real start_time, output bit seen, output real periods);
+        seen    = 1'b0;
+        periods = 0.0;
+        for (int i = 0; (i < DONE_TIMEOUT) && !seen; i++) begin
+            @(posedge CLK_REF);
+            #1.0;
+            if (done_time >= start_time)
+                seen = 1'b1;
+        end
+        if (seen)
+            periods = (done_time - start_time) / REF_PERIOD_NS;
+    endtask
+
+    // check that the code holds and the gated clock stops after DONE
+    // Gated edges are counted from a period after DONE because the gate enable
+    // takes a few VCO edges to cross.
+    task automatic check_hold(input logic [3:0] code);
+        @(posedge CLK_REF);
+        gated_edges = 0;
+        repeat (20) begin
+            @(posedge CLK_REF);
+            if (TRIM !== code || DONE !== 1'b1)
+                fail($sformatf("code or DONE moved after DONE (trim %b, done %b)", TRIM, DONE));
+        end
+        if (gated_edges != 0)
+            fail($sformatf("%0d gated VCO edges after DONE", gated_edges));
+    endtask
+
+    // run one search and judge it
+    task automatic run_search(input string name, input logic [3:0] expected_trim,
+                              input logic expected_valid, input int expected_highest);
+        real start_time, periods, landed_mhz;
+        bit  seen;
+        int  failures_before;
+
+        failures_before = failures;
+        highest_count   = 0;
+        pulse_start(start_time);
+
+        #(4.0 * REF_PERIOD_NS - 100.0);
+        if (TRIM !== 4'b1000 || DONE !== 1'b0 || VALID !== 1'b0)
+            fail($sformatf("search did not start from 1000 (trim %b, done %b, valid %b)",
+                           TRIM, DONE, VALID));
+
+        wait_done(start_time, seen, periods);
+        landed_mhz = ring_mhz(TRIM);
+        if (!seen)
+            fail($sformatf("DONE not seen within %0d periods", DONE_TIMEOUT));
+        else if (periods < PERIODS_MIN || periods > PERIODS_MAX)
+            fail($sformatf("search took %0.2f periods", periods));
+        if (TRIM !== expected_trim)
+            fail($sformatf("trim %b, expected %b", TRIM, expected_trim));
+        if (VALID !== expected_valid)
+            fail($sformatf("valid %b, expected %b", VALID, expected_valid));
+        if (expected_valid && (landed_mhz < 460.0 || landed_mhz > 540.0))
+            fail($sformatf("landed at %0.1f MHz, outside 500 MHz +-8%%", landed_mhz));
+        if ((expected_highest >= 0) && (highest_count != expected_highest))
+            fail($sformatf("highest count %0d, expected %0d", highest_count, expected_highest));
+        if (seen)
+            check_hold(TRIM);
+
+        $display("case %s: trim %b, done %b, valid %b, %0.2f periods, ring %0.1f MHz, %s",
+                 name, TRIM, DONE, VALID, periods, landed_mhz,
+                 (failures == failures_before) ? "pass" : "FAIL");
+    endtask
+
+    initial begin
+        int failures_before;
+        real start_time, periods;
+        bit seen;
+
+        // reset with the ring stopped high
+        $display("reset test");
+        failures_before = failures;
+        set_vco(0.0, 0.08, 0.0, 8);
+        stop_level = 1'b1;
+        repeat (5) @(posedge CLK_REF);
+        #1.0;
+        RST_N = 1'b1;
+        watch_unknowns = 1'b1;
+        #1.0;
+        unknown_outputs += unknown_bits();
+        repeat (10) @(posedge CLK_REF);
+        #1.0;
+        if (TRIM !== 4'b0000 || DONE !== 1'b0 || VALID !== 1'b0)
+            fail($sformatf("outputs after reset are trim %b, done %b, valid %b", TRIM, DONE, VALID));
+        $display("case reset: trim %b, done %b, valid %b, %0d unknown output bits, %s",
+                 TRIM, DONE, VALID, unknown_outputs,
+                 (failures == failures_before && unknown_outputs == 0) ? "pass" : "FAIL");
+
+        // ordinary landings at process offsets
+        set_vco(350.0, 0.08, 0.0, 8);
+        run_search("typical_350", 4'b0101, 1'b1, -1);
+        set_vco(250.0, 0.08, 0.0, 8);
+        run_search("slow_250", 4'b1001, 1'b1, -1);
+        set_vco(440.0, 0.08, 0.0, 8);
+        run_search("fast_440", 4'b0010, 1'b1, -1);
+        set_vco(290.0, 0.119, 0.0, 8);
+        run_search("coarse_step_290", 4'b0101, 1'b1, -1);
+
+        // rings the search cannot trim
+        stop_level = 1'b0;
+        set_vco(0.0, 0.08, 0.0, 8);
+        run_search("stopped", 4'b0000, 1'b0, 0);
+        set_vco(120.0, 0.08, 0.0, 8);
+        run_search("too_slow_at_1111", 4'b1111, 1'b0, -1);
+        set_vco(650.0, 0.08, 0.0, 8);
+        run_search("too_fast_at_0000", 4'b0000, 1'b0, -1);
+
+        // converter losing edges above 800 MHz
+        set_vco(470.0, 0.08, 800.0, 8);
+        run_search("edges_lost_some", 4'b0001, 1'b1, -1);
+        set_vco(470.0, 0.08, 800.0, 0);
+        run_search("edges_lost_all", 4'b0001, 1'b1, -1);
+
+        // count saturation
+        set_vco(1200.0, 0.08, 0.0, 8);
+        run_search("count_saturates", 4'b0000, 1'b0, 127);
+
+        // START while busy
+        $display("start while busy");
+        failures_before = failures;
+        set_vco(350.0, 0.08, 0.0, 8);
+        pulse_start(start_time);
+        #900.0;
+        START = 1'b1;
+        #100.0;
+        START = 1'b0;
+        #700.0;
+        START = 1'b1;
+        wait_done(start_time, seen, periods);
+        if (!seen || periods < PERIODS_MIN || periods > PERIODS_MAX)
+            fail($sformatf("search restarted or stalled (DONE seen %b, %0.2f periods)", seen, periods));
+        if (TRIM !== 4'b0101 || VALID !== 1'b1)
+            fail($sformatf("trim %b valid %b, expected 0101 and 1", TRIM, VALID));
+        repeat (80) @(posedge CLK_REF);
+        #1.0;
+        if (DONE !== 1'b1 || TRIM !== 4'b0101)
+            fail("a START held high through DONE began a new search");
+        START = 1'b0;
+        $display("case start_while_busy: trim %b, done %b, valid %b, %0.2f periods, %s",
+                 TRIM, DONE, VALID, periods, (failures == failures_before) ? "pass" : "FAIL");
+
+        // reset in the middle of a search
+        $display("reset during search");
+        failures_before = failures;
+        pulse_start(start_time);
+        #1013.7;
+        RST_N = 1'b0;
+        #1.0;
+        if (TRIM !== 4'b0000 || DONE !== 1'b0 || VALID !== 1'b0)
+            fail($sformatf("reset did not clear outputs at once (trim %b, done %b, valid %b)",
+                           TRIM, DONE, VALID));
+        repeat (3) @(posedge CLK_REF);
+        #1.0;
+        RST_N = 1'b1;
+        repeat (80) @(posedge CLK_REF);
+        #1.0;
+        if (TRIM !== 4'b0000 || DONE !== 1'b0 || VALID !== 1'b0)
+            fail($sformatf("search resumed after reset (trim %b, done %b, valid %b)",
+                           TRIM, DONE, VALID));
+        $display("case reset_during_search: trim %b, done %b, valid %b, %s",
+                 TRIM, DONE, VALID, (failures == failures_before) ? "pass" : "FAIL");
+        run_search("after_reset", 4'b0101, 1'b1, -1);
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

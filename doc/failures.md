@@ -1,0 +1,42 @@
+# Design failures
+
+Each failure below was met while designing Cavot, with its cause and the fix that was taken.
+Figures name the run that showed them. "Ring run" means a transient of cavot_ring and cavot_bias alone with ideal segment-gate levels, outside CI.
+
+## Tail gate switch stopped short of NBIAS at ss_cold
+
+At ss, 1.62 V and -40 C, an NMOS pass device on the tail gate passed the 0.98 V NBIAS line only up to 0.85 V, and the ring drew 0.63 mA instead of about 1.1 mA (ring run, ss_cold, VCONT 0.6 V).
+The NMOS had 0.64 V of gate drive against a threshold raised by the cold, slow corner and its body bias.
+The switch is now a transmission gate of low-threshold devices.
+
+## Floor gate line collapsed at ss_cold
+
+A standard-threshold PMOS diode on the floor line needed more than the 1.62 V supply, so PBIAS fell to 0.05 V and the floors turned fully on (ring run, ss_cold).
+The diode and the floors are low-threshold devices.
+
+## Ring latched in common mode with the loads near threshold
+
+Without a floor, at VCONT 1.0 V and tt the loads could not carry half the tail current, so every cell's outputs fell together and the stages settled alternately all low and all high (ring run, tt, VCONT 1.0 V).
+Four inverting stages invert the common mode an even number of times, so that state holds.
+Each output now has a PMOS current floor that sources part of the tail current whatever the loads do.
+
+## Floor of half the tail held the cross-coupled pair
+
+With each floor sourcing half the tail, the high side of a cell had floor, load and cross-coupled current together close to the tail current, and the cell latched at VCONT 1.0 V (ring run, tt).
+The floors were cut to 40% of the tail and the cross-coupled pair to w=0.42 l=0.5, so the tail always overturns a cell.
+
+## Loads left triode above the 350 MHz point
+
+With a 280 uA tail, the on-side load current exceeded the loads' saturation current near VCONT 0.65 V at tt, the swing jumped to rail to rail and the frequency fell from 456 to 234 MHz within 0.1 V, for a KVCO ratio of 3.55 at code 7 (ring run, tt).
+The tail was cut to 210 uA with floors of 84 uA a side, which moved the jump below 350 MHz and gave a ratio of 2.58 in the same run.
+The jump itself remains, and at ss_cold it sits near VCONT 0.5 V (see the early measurement below).
+
+## d_cosim nodes met analog nodes of the same name
+
+The search logic's output nodes trim0 to trim3, done and valid had the names of the analog nets TRIM0 to TRIM3, DONE and VALID, and ngspice folds case, so the logic's outputs never reached the buffers.
+Every digital node of the search bench now carries a d_ prefix.
+
+## START rose before reset was released
+
+The bench raised START at 100 ns, before the synchronised reset had released the logic, so the logic never saw a rising edge and never searched.
+START now rises at 200 ns, five reference periods after RST_N.
