@@ -68,10 +68,11 @@ foreach code $sweeps {
 
     # Band, KVCO
     if {[llength $sweep] == 34} {
-        set edges [measure::band_edges $sweep]
+        set pairs [lmap {vcont f} $sweep {list $vcont $f}]
+        set edges [measure::band_edges $pairs]
         dict set worst f_top [expr {min([dict get $worst f_top], [dict get $edges f_top])}]
         dict set worst f_bottom [expr {max([dict get $worst f_bottom], [dict get $edges f_bottom])}]
-        set ratio [measure::kvco_ratio $sweep]
+        set ratio [measure::kvco_ratio $pairs]
         dict set worst kvco [expr {max([dict get $worst kvco], $ratio)}]
         bench::say "code $code: f(0.2 V) [format %.1f [expr {[dict get $edges f_top] / 1e6}]] MHz, f(1.0 V) [format %.1f [expr {[dict get $edges f_bottom] / 1e6}]] MHz, KVCO ratio [format %.3f $ratio]"
     }

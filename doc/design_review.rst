@@ -25,7 +25,7 @@ Plan review
    * - 2
      - At ss_cold near VCONT 1.0 V the loads are below threshold, so a cell can latch and the ring stop.
      - high
-     - The cross-coupled pair is small enough that the tail always overturns it, and a PMOS current floor of a quarter of the tail on each output keeps the outputs from collapsing.
+     - The cross-coupled pair is small enough that the tail always overturns it, and a PMOS current floor of 40% of the tail on each output keeps the outputs from collapsing. At ss_cold the ring still leaves its linear mode at 0.6 V, which stands in signoff/pending.
      - ``tuning`` sweeps to 1.0 V at every corner and prints ``min_swing_pct`` over the whole span.
    * - 3
      - The untrimmed spread is near 3, not 2, and the extremes are ss_cold and ff_hot.

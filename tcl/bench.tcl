@@ -62,9 +62,11 @@ VCTL VCTLS 0 $vcont
 RCTL VCTLS VCONT 1k
 CCTL VCONT 0 2p
 
-* enable
+* enable, with the pin's capacitance
+* Without it the stiff source branch stopped one ss_hot search on a too-small timestep.
 VEN ENS 0 $en
 REN ENS EN 50
+CEN EN 0 50f
 "
     if {$trim ne ""} {
         append text "\n* trim code through kit buffers\n"

@@ -31,7 +31,18 @@ Each names the run that made it, all on 2026-12-25.
 | output swing over VCONT 0.2 to 1.0 V | at least 90 % of VDD | 101.9 % | same run |
 | segment gate settling after a 50 mV VCONT step | at most 5 ns (own row) | 2.47 ns | same run |
 
-The other corners, the band, KVCO and quadrature figures are in the open items below and in `doc/failures.md`.
+The search bench at the other corners, from one `signoff run signoff/cavot.toml` (schematic), shows how far the first cut is from the specification there:
+
+| corner | code after the search | VALID | f after DONE | error | untrimmed (code 1000) |
+|---|---|---|---|---|---|
+| tt | 0101 | 1 | 509.9 MHz | 5.86 % | +14.3 % |
+| ss_cold | 0000 | 0 | fewer than 20 periods | not measured | -73.0 % |
+| ff_cold | 0000 | 0 | 724.4 MHz | 44.9 % | +102.9 % |
+| ff_hot | 0000 | 1 | 547.4 MHz | 9.49 % | +54.1 % |
+
+The untrimmed spread is far above the 2.8 the trim can cover, and at ss_cold every code runs in a slow relaxation mode at VCONT 0.6 V.
+The same run gave a quadrature error of 1.18 to 14.9 degrees over the 30 fixed-seed samples at tt, against 4 allowed.
+`signoff/pending` lists every row that is not met, with its best figure, and `doc/failures.md` the measurements behind them.
 
 ## Use
 
@@ -49,7 +60,7 @@ make test
 ```
 
 It runs the tests of the measurement code and the search logic's testbench, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
-`make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner; it takes about an hour.
+`make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner; it takes more than an hour on one core.
 
 ## Tools
 

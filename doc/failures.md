@@ -40,3 +40,22 @@ Every digital node of the search bench now carries a d_ prefix.
 
 The bench raised START at 100 ns, before the synchronised reset had released the logic, so the logic never saw a rising edge and never searched.
 START now rises at 200 ns, five reference periods after RST_N.
+
+## Search stopped on a too-small timestep at ss_hot
+
+The ss_hot search run stopped at 672 ns with "timestep too small" at the branch of the EN source, which drove the enable gates of the whole macro through 50 ohm and nothing else.
+The bench now gives EN the 50 fF of a pin, and the same deck then ran past that point.
+
+## Untrimmed spread far above the trim range
+
+The spread was measured before the trim was sized, as the plan asks, with the tuning and search benches at every corner (schematic, one `signoff run signoff/cavot.toml`).
+At VCONT 0.6 V code 1000 runs at 135 MHz at ss_cold, 571.5 MHz at tt, 770 MHz at ff_hot and 1014 MHz at ff_cold, a spread of 7.5 against the 2.8 that sixteen steps of at most 11.9% cover.
+At ss_cold the loads' overdrive at VCONT 0.6 V is about 0.35 V, so they leave triode before they carry the on-side current, and every code runs rail to rail at 118 to 248 MHz.
+At ff_hot codes 10 to 15 give no converter edges at all, because the ring swing falls below what the converter resolves.
+This is not fixed yet. Sizing alone cannot close it, because the swing the converter budget asks for is larger than the loads' overdrive at ss_cold; the rows it breaks stand in `signoff/pending`.
+
+## Quadrature error under mismatch
+
+Over 30 fixed seeds at tt, code 1000 and VCONT set to 500 MHz, the phase error was 1.18 to 14.9 degrees (quadrature bench, schematic).
+Rising and falling edges err in opposite directions, which is the signature of an offset against slow edges rather than of unequal stage delays.
+This is not fixed yet and stands in `signoff/pending`.
