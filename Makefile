@@ -3,7 +3,8 @@
 SHELL := /bin/bash
 IVERILOG ?= iverilog
 CORNER ?= tt
-CONFIGS := $(wildcard signoff/*.toml)
+# every configuration, not the limits file that they include
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test blocks trim sweep clean
 

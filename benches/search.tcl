@@ -7,10 +7,14 @@ set half [expr {$vdd / 2.0}]
 set stop 2270e-9
 
 # Search logic on the transistors
-set logic [file join $bench::root build cavot_trim_cosim.vvp]
-if {![file exists $logic]} {
-    error "search: $logic is missing; run make first"
+# The image is copied into the run folder and named there without a path, because ngspice
+# folds the case of sim_args and would miss a folder with capitals in its name.
+set built [file join $bench::root build cavot_trim_cosim.vvp]
+if {![file exists $built]} {
+    error "search: $built is missing; run make first"
 }
+file copy -force $built [file join [bench::setting DIR] cavot_trim_cosim.vvp]
+set logic cavot_trim_cosim.vvp
 set body [bench::fixture 0.6 "PWL(0 0 20n 0 20.1n $vdd)" ""]
 append body "
 * reference clock and controls, with real edges

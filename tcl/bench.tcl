@@ -135,7 +135,7 @@ proc bench::run {name text data} {
     set output [read $handle]
     close $handle
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|failed!} $line]} {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|failed!|unable to open|mismatched xspice} $line]} {
             error "bench: $name: $line; see $log"
         }
     }

@@ -26,10 +26,15 @@ Each names the run that made it, all on 2026-12-25.
 | trim error at VCONT 0.6 V (worst of the search and every landing code) | at most 8 % | 5.86 % (search lands on code 5, VALID high) | `signoff sim signoff/cavot.toml search --corner tt` |
 | search alone, after DONE | | 1.98 %, 509.9 MHz over 38 periods | same run |
 | untrimmed (code 1000) | reported | +14.3 % | same run |
-| supply current at 700 MHz | at most 5 mA | 2.12 mA | `signoff sim signoff/cavot.toml tuning --corner tt` |
+| band top, f at VCONT 0.2 V, worst landing code | at least 700 MHz | 753.9 MHz (codes 5 and 6) | `signoff sim signoff/cavot.toml tuning --corner tt` |
+| band bottom, f at VCONT 1.0 V | at most 350 MHz | 139.8 MHz | same run |
+| KVCO max/min over 350 to 700 MHz | at most 3.0 | 2.62 | same run |
+| supply current at 700 MHz | at most 5 mA | 2.12 mA | same run |
 | start-up at the band edges | at most 20 ns | 6.56 ns | same run |
 | output swing over VCONT 0.2 to 1.0 V | at least 90 % of VDD | 101.9 % | same run |
-| segment gate settling after a 50 mV VCONT step | at most 5 ns (own row) | 2.47 ns | same run |
+| segment gate settling after a 50 mV VCONT step | at most 5 ns (own row) | 2.09 ns | same run |
+| stretch: KVCO max/min | at most 2.0 | 2.62, missed | same run |
+| stretch: upper frequency | at least 1 GHz | 753.9 MHz, missed | same run |
 
 The search bench at the other corners, from one `signoff run signoff/cavot.toml` (schematic), shows how far the first cut is from the specification there:
 

@@ -59,3 +59,8 @@ This is not fixed yet. Sizing alone cannot close it, because the swing the conve
 Over 30 fixed seeds at tt, code 1000 and VCONT set to 500 MHz, the phase error was 1.18 to 14.9 degrees (quadrature bench, schematic).
 Rising and falling edges err in opposite directions, which is the signature of an offset against slow edges rather than of unequal stage delays.
 This is not fixed yet and stands in `signoff/pending`.
+
+## d_cosim lost the logic in a folder with capitals
+
+In a clone under a folder with capital letters, ngspice folded the case of the path in sim_args, Icarus could not open the image, and d_cosim ran with no ports, so DONE never rose (CI run on a clean clone).
+The search bench now copies the image into its run folder and names it there without a path, and every bench fails on Icarus's "unable to open" and on d_cosim's port-count warning.
