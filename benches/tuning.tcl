@@ -44,13 +44,17 @@ if {[llength $sweeps] == 0} {
     bench::say "sweeping code $nearest for the record; it is not judged"
 }
 
-set worst [dict create f_top inf f_bottom 0 kvco 0 swing inf start 0 settle 0]
+set worst [dict create f_top inf f_bottom 0 kvco 0 swing inf start 0 settle ""]
 set all_measured $complete
 set start_failed 0
 foreach code $sweeps {
     # Sweep 0.2 to 1.0 V
     set result [bench::sweep $code]
-    dict set worst settle [expr {max([dict get $worst settle], [dict get $result gate_settle])}]
+    set settle [dict get $result gate_settle]
+    if {$settle ne ""} {
+        set before [dict get $worst settle]
+        dict set worst settle [expr {$before eq "" ? $settle : max($before, $settle)}]
+    }
     set sweep {}
     foreach {vcont f swing} [dict get $result points] {
         dict set worst swing [expr {min([dict get $worst swing], $swing)}]
@@ -138,4 +142,8 @@ if {!$start_failed} {
     bench::figure t_start_ns [expr {[dict get $worst start] * 1e9}]
 }
 bench::figure min_swing_pct [dict get $worst swing]
-bench::figure gate_settle_ns [expr {[dict get $worst settle] * 1e9}]
+if {[dict get $worst settle] eq ""} {
+    bench::say "no landing code enables a segment, so no segment gate is timed"
+} else {
+    bench::figure gate_settle_ns [expr {[dict get $worst settle] * 1e9}]
+}

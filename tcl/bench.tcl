@@ -215,7 +215,8 @@ proc bench::Slice {time values from to} {
 }
 
 # VCONT from 0.2 to 1.0 V in 50 mV steps, one transient
-# Returns a dict: points (VCONT f swing, f empty where no clock settled) and gate_settle
+# Returns a dict: points (VCONT f swing, f empty where no clock settled) and gate_settle,
+# empty at code 0000, which enables no segment
 proc bench::sweep {code} {
     set vdd [vdd]
 
@@ -252,7 +253,7 @@ wrdata sweep$code.txt v(OUT_I) v(OUT_Q) v(VCONT)$probe"
     }
 
     set result {}
-    set worst_settle 0.0
+    set worst_settle [expr {$on eq "" ? "" : 0.0}]
     set index 0
     set to 0.0
     foreach vcont $points hold $holds {
