@@ -64,3 +64,13 @@ This is not fixed yet and stands in `signoff/pending`.
 
 In a clone under a folder with capital letters, ngspice folded the case of the path in sim_args, Icarus could not open the image, and d_cosim ran with no ports, so DONE never rose (CI run on a clean clone).
 The search bench now copies the image into its run folder and names it there without a path, and every bench fails on Icarus's "unable to open" and on d_cosim's port-count warning.
+
+## Benches timed out on a loaded CI machine
+
+With 25 minutes allowed, the tt search and tuning benches did not finish in a clean-clone CI run, because all five corners and the 30 quadrature samples shared eight cores; alone, the tt search takes about 12 minutes.
+The search and tuning benches now have 90 minutes and the quadrature bench 40.
+
+## Planted fault ended the search on a too-small timestep
+
+With the ring stopped by the planted fault, ngspice took steps of tens of nanoseconds, and the first code edge from the logic at 672 ns ended the run with "timestep too small" in the trim driver, so the fault crashed the bench instead of failing its row.
+The search bench now holds the internal step to 50 ps.
