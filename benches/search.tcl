@@ -39,10 +39,8 @@ XTB1 TL1 0 0 VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
 XTB2 TL2 0 0 VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
 XTB3 TL3 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
 "
-# The internal step is held to 50 ps, because a stopped ring lets ngspice take steps of tens of
-# nanoseconds, and a code edge from the logic then ends the run on a too-small timestep.
 set control "save v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)
-tran 10p [format %.6gn [expr {$stop * 1e9}]] 0 50p
+tran 10p [format %.6gn [expr {$stop * 1e9}]]
 wrdata search.txt v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)"
 set data [bench::run search [bench::deck "Cavot search at VCONT 0.6 V" $body $control] search.txt]
 set time [measure::column $data time]

@@ -65,6 +65,7 @@ make test
 ```
 
 It runs the tests of the measurement code and the search logic's testbench, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+On this machine (8 cores) `.ci/run` took 20 min 19 s in its last clean-clone run that reached the verdict with every row of the specification open or met.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner; it takes more than an hour on one core.
 
 ## Tools

@@ -73,4 +73,5 @@ The search and tuning benches now have 90 minutes and the quadrature bench 40.
 ## Planted fault ended the search on a too-small timestep
 
 With the ring stopped by the planted fault, ngspice took steps of tens of nanoseconds, and the first code edge from the logic at 672 ns ended the run with "timestep too small" in the trim driver, so the fault crashed the bench instead of failing its row.
-The search bench now holds the internal step to 50 ps.
+Holding the internal step to 50 ps was tried and made things worse: ngspice then rejected a step after d_cosim had advanced, and Icarus's shim stopped the tt search on "time reversal".
+The step limit was taken out again, and the fault stands in `signoff/pending` until the search bench survives a stopped ring.
