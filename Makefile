@@ -15,16 +15,15 @@ build/cavot_trim_cosim.vvp: rtl/cavot_trim.sv rtl/cavot_trim_cosim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -s cavot_trim_cosim -o $@ $^
 
-# block testbenches at tt
+# block testbenches at tt, each in its own folder with the kit's spinit
 blocks:
-	ngspice -b tests/blocks/d2s_tt.sp
-	ngspice -b tests/blocks/trim_driver_tt.sp
+	tclsh tests/run_decks.tcl tests/blocks/d2s_tt.sp tests/blocks/trim_driver_tt.sp
 
 # CI: measurement tests, logic testbench and d_cosim bridge, blocks, signoff, open items
 test: all
 	tclsh tests/tcl/run.tcl
 	tclsh tests/logic/run.tcl
-	ngspice -b tests/logic/cosim_smoke.sp
+	tclsh tests/run_decks.tcl tests/logic/cosim_smoke.sp
 	$(MAKE) blocks
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -6,6 +6,22 @@ set vdd [bench::vdd]
 set half [expr {$vdd / 2.0}]
 set stop 2270e-9
 
+# Every code at 0.6 V, before the search
+set table [bench::code_table 0.6]
+set frequencies [dict get $table frequencies]
+bench::print_codes $frequencies
+
+# A ring with no edge at any code is dead
+# Whatever code the search sets, such a part gives no clock, which is 100 % off. The search
+# itself is not run on it, because ngspice's long steps over a stopped ring end the d_cosim
+# transient on a too-small timestep at the first code edge.
+if {[tcl::mathop::+ {*}[dict get $table edges]] == 0} {
+    bench::say "OUT_I has no rising edge at any code at VCONT 0.6 V: no clock, so the search is not run"
+    puts "periods = 0"
+    bench::figure error_pct 100
+    exit 0
+}
+
 # Search logic on the transistors
 # The image is copied into the run folder and named there without a path, because ngspice
 # folds the case of sim_args and would miss a folder with capitals in its name.
@@ -111,10 +127,8 @@ bench::say "after DONE [format %.2f [expr {$trimmed / 1e6}]] MHz over [dict get 
 set search_error [measure::error_pct $trimmed]
 bench::figure search_error_pct $search_error
 
-# Every code the search can land on, at 0.6 V
-set frequencies [bench::code_frequencies 0.6]
+# Every code the search can land on
 set landing [measure::landing_codes $frequencies]
-bench::print_codes $frequencies
 bench::say "landing codes: $landing"
 if {[catch {measure::worst_error_pct $frequencies $landing} landing_error]} {
     bench::say "no error_pct: $landing_error"

@@ -95,3 +95,61 @@ Second review
      - high
      - ``search.error_pct`` is the worst of the d_cosim result and the 0.6 V error of every code the search can land on.
      - ``search`` prints both ``search_error_pct`` and ``error_pct``.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The untrimmed spread at code 1000 is 7.5, where the load device alone sets 3.95 to 4.47 and the trim covers 3.30.
+     - high
+     - Not fixed yet: the cell is to be redesigned so the ring adds nothing to the device's spread. Stands in signoff/pending under trim_accuracy.
+     - ``search`` prints ``untrimmed_pct`` at every corner.
+   * - 15
+     - The sixteen codes span 1.80 at tt where the load conductance spans 2.74, and ff codes 10 to 15 give no clock.
+     - high
+     - Not fixed yet. Stands in signoff/pending under trim_accuracy and visited_swing.
+     - The code table of ``search`` and ``tuning`` at every corner.
+   * - 16
+     - A fixed tail cannot suit the ss_cold 350 MHz point and ff_cold at code 1000.
+     - high
+     - Not fixed yet. Stands in signoff/pending as visited_swing.
+     - None yet; the swing at the visited codes is to become a row of the project's configuration.
+   * - 17
+     - ff_cold at code 1000 runs above the 1.25 GHz that the flow was to time.
+     - medium
+     - VCO_CLK is to be timed at 0.65 ns at ff and 1.4 ns at ss. The flow bench is not built yet and stands in signoff/pending.
+     - ``tuning`` prints ``visited_max_mhz``.
+   * - 18
+     - The quadrature budget left nothing for the ring, and the converter mirrors set opposite rising and falling errors.
+     - high
+     - Not fixed yet. Stands in signoff/pending under quadrature.
+     - ``quadrature``, 30 fixed seeds at tt.
+   * - 19
+     - VALID passes about 437 to 563 MHz, not the +-8 % of trim_accuracy.
+     - medium
+     - The README describes VALID as a failed-search flag. Logic bench cases at both edges of the window are not written yet.
+     - ``tests/logic/cavot_trim_tb.sv`` for the stopped, slow and fast cases.
+   * - 20
+     - ss_cold at 135 MHz at code 1000 counts below 12 and is walked down to 0000.
+     - medium
+     - Not fixed yet: the slowest corner must keep more than 250 MHz at code 1000. Stands in signoff/pending under trim_accuracy.
+     - The code table of ``search`` at ss_cold.
+   * - 21
+     - Two long jobs set CI's wall time.
+     - medium
+     - Not fixed yet.
+     - ``.ci/run`` prints its wall time, and the README records it.
+   * - 22
+     - Block testbenches ran without the kit's compatibility mode, and benches typed the kit's path.
+     - medium
+     - Every deck outside signoff runs through ``tests/run_decks.tcl`` with the kit's spinit as .spiceinit, and the kit comes from ``$PDK_ROOT``.
+     - ``make test`` prints ``compatibility mode = hsa`` for every block and smoke deck, and fails without it.

@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable cells /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     # Long enough for 8 settled periods at 200 MHz after the 5 ns skip
     variable code_hold 60e-9
 }
@@ -91,10 +90,22 @@ XLT VCO_TAP 0 0 VDD VDD LOADT sky130_fd_sc_hd__clkbuf_1
     return $text
 }
 
+# Kit standard cells, from the kit under PDK_ROOT
+proc bench::cells {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "bench: PDK_ROOT is not set; it must name the folder that holds sky130A"
+    }
+    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file exists $cells]} {
+        error "bench: no standard cells at $cells"
+    }
+    return $cells
+}
+
 # Complete deck: signoff's header and cells, the upper levels, the bench
 proc bench::deck {title body control} {
     variable root
-    variable cells
+    set cells [cells]
     return "$title
 .include [setting HEADER]
 .include [setting NETLIST]
@@ -144,6 +155,11 @@ proc bench::run {name text data} {
 
 # Frequency of every code at one control voltage, codes stepped in one transient
 proc bench::code_frequencies {vcont} {
+    return [dict get [code_table $vcont] frequencies]
+}
+
+# The same, as a dict of frequencies and of OUT_I rising edges in each code's window
+proc bench::code_table {vcont} {
     variable code_hold
     set codes {}
     for {set code 0} {$code < 16} {incr code} {
@@ -167,9 +183,11 @@ wrdata codes.txt v(OUT_I)"
     set time [measure::column $data time]
     set out [measure::column $data v(out_i)]
     set frequencies {}
+    set edges {}
     foreach code $codes {
         set from [expr {$code * $code_hold}]
         set to [expr {$from + $code_hold}]
+        lappend edges [llength [measure::crossings $time $out [expr {$vdd / 2.0}] rise $from $to]]
         # A code with no steady clock is kept as none; the search's count there is unknown
         if {[catch {measure::frequency_window $time $out $vdd $from $to} result]} {
             say "code $code at $vcont V: no steady clock ($result)"
@@ -178,7 +196,7 @@ wrdata codes.txt v(OUT_I)"
             lappend frequencies [dict get $result frequency]
         }
     }
-    return $frequencies
+    return [dict create frequencies $frequencies edges $edges]
 }
 
 # Log the code table

@@ -1,8 +1,8 @@
 * Cavot converter testbench, typical corner
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include spice/cavot_d2s.sp
+* The runner writes kit.spice, the kit's tt models and standard cells, into the run folder.
+.include kit.spice
+.include ../../spice/cavot_d2s.sp
 .temp 27
 
 .param vdd=1.8
@@ -44,6 +44,7 @@ cclk clk 0 20f
 
 .control
 set num_threads=1
+echo "compatibility mode = $ngbehavior"
 set failures = 0
 set sentinel = -1e30
 

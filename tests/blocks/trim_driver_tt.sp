@@ -1,8 +1,8 @@
 * Cavot trim driver testbench, typical corner
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include spice/cavot_trim_driver.sp
+* The runner writes kit.spice, the kit's tt models and standard cells, into the run folder.
+.include kit.spice
+.include ../../spice/cavot_trim_driver.sp
 .temp 27
 
 .param vdd=1.8
@@ -68,6 +68,7 @@ cprobe probe 0 {wirecap}
 
 .control
 set num_threads=1
+echo "compatibility mode = $ngbehavior"
 set failures = 0
 set sentinel = -1e30
 

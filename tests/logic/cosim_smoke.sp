@@ -28,10 +28,11 @@ abridge_out [trim3 trim2 trim1 trim0 done valid] [trim3_a trim2_a trim1_a trim0_
 * search logic
 asearch [clk_ref rst_n start vco_clk] [trim3 trim2 trim1 trim0 done valid] search
 .model search d_cosim simulation="ivlng" delay=10p
-+ sim_args=["build/cavot_trim_cosim.vvp"]
++ sim_args=["../../cavot_trim_cosim.vvp"]
 
 .control
 set num_threads=1
+echo "compatibility mode = $ngbehavior"
 save trim3_a trim2_a trim1_a trim0_a done_a valid_a start_a
 tran 1n 7600n
 

@@ -58,13 +58,18 @@ make trim                 # typical corner
 make trim CORNER=ss_cold  # any corner of signoff/cavot.limits.toml
 ```
 
+VALID rises with DONE only when the check count at the final code lies within 29 to 35, which passes about 437 to 563 MHz.
+It flags a failed search (a dead ring, or a part beyond either end of the code range), not the +-8 % that trim_accuracy holds.
+A dead ring reads as too fast (a count below 12), so its search ends at 0000 with VALID low.
+
 The checks of every landing run with:
 
 ```
 make test
 ```
 
-It runs the tests of the measurement code and the search logic's testbench, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+It runs the tests of the measurement code, the search logic's testbench, the d_cosim smoke deck and the block testbenches, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
 On this machine (8 cores) `.ci/run` took 20 min 19 s in its last clean-clone run that reached the verdict with every row of the specification open or met.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner; it takes more than an hour on one core.
 

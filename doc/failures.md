@@ -74,4 +74,11 @@ The search and tuning benches now have 90 minutes and the quadrature bench 40.
 
 With the ring stopped by the planted fault, ngspice took steps of tens of nanoseconds, and the first code edge from the logic at 672 ns ended the run with "timestep too small" in the trim driver, so the fault crashed the bench instead of failing its row.
 Holding the internal step to 50 ps was tried and made things worse: ngspice then rejected a step after d_cosim had advanced, and Icarus's shim stopped the tt search on "time reversal".
-The step limit was taken out again, and the fault stands in `signoff/pending` until the search bench survives a stopped ring.
+A 1 ns bound was tried next: it carried the faulted run through, but the unpatched tt search then stopped on the same time reversal at 272 ns (the search deck by hand with the kit's spinit, schematic), and `signoff sim` on the search bench logged it too.
+No step bound is kept. The search bench now measures every code at VCONT 0.6 V before the search, and a ring with no OUT_I edge at any code is read as giving no clock, 100 % off, without running the d_cosim transient.
+With the fault planted, function_typical then fails at 100 % in 2 min 22 s (`signoff sim signoff/cavot.toml search --corner tt` on a patched copy, schematic).
+
+## Block testbenches ran without the kit's compatibility mode
+
+The converter and trim driver testbenches ran as plain `ngspice -b` decks with no .spiceinit, so ngspice printed "No compatibility mode selected!" and read the kit's models wrongly, and they named the kit by its install path.
+Every deck outside signoff now runs through `tests/run_decks.tcl`, which gives it its own folder under build/, the kit's spinit as .spiceinit there, and the kit's models and cells from `$PDK_ROOT`; a deck that does not print `compatibility mode = hsa` fails.
