@@ -49,6 +49,11 @@ ALOGIC \[d_clk_ref d_rst_n d_start d_vco_clk\] \[d_trim3 d_trim2 d_trim1 d_trim0
 ABOUT \[d_trim3 d_trim2 d_trim1 d_trim0 d_done d_valid\] \[TL3 TL2 TL1 TL0 DONE VALID\] to_analog
 .model to_analog dac_bridge out_low=0 out_high=$vdd t_rise=100p t_fall=100p
 
+* Gear integration, because with the trapezoidal rule the ss_hot run ended on a too-small
+* timestep at the trim driver's inverted bit 3 when the first code edge arrived at 672 ns;
+* on the tt code table the two methods agree within 0.06 %.
+.option method=gear
+
 * code into the macro through kit buffers
 XTB0 TL0 0 0 VDD VDD TRIM0 sky130_fd_sc_hd__buf_2
 XTB1 TL1 0 0 VDD VDD TRIM1 sky130_fd_sc_hd__buf_2

@@ -36,12 +36,13 @@ Each names the run that made it, all on 2026-12-25.
 | stretch: KVCO max/min | at most 2.0 | 2.62, missed | same run |
 | stretch: upper frequency | at least 1 GHz | 753.9 MHz, missed | same run |
 
-The search bench at the other corners, from one `signoff run signoff/cavot.toml` (schematic), shows how far the first cut is from the specification there:
+The search bench at the other corners, from one `signoff run signoff/cavot.toml` (schematic; the ss_hot row from `signoff sim signoff/cavot.toml search --corner ss_hot`), shows how far the first cut is from the specification there:
 
 | corner | code after the search | VALID | f after DONE | error | untrimmed (code 1000) |
 |---|---|---|---|---|---|
 | tt | 0101 | 1 | 509.9 MHz | 5.86 % | +14.3 % |
 | ss_cold | 0000 | 0 | fewer than 20 periods | not measured | -73.0 % |
+| ss_hot | 1111 | 0 | 381.9 MHz | 23.6 % | -46.9 % |
 | ff_cold | 0000 | 0 | 724.4 MHz | 44.9 % | +102.9 % |
 | ff_hot | 0000 | 1 | 547.4 MHz | 9.49 % | +54.1 % |
 

@@ -29,7 +29,7 @@ The floors were cut to 40% of the tail and the cross-coupled pair to w=0.42 l=0.
 
 With a 280 uA tail, the on-side load current exceeded the loads' saturation current near VCONT 0.65 V at tt, the swing jumped to rail to rail and the frequency fell from 456 to 234 MHz within 0.1 V, for a KVCO ratio of 3.55 at code 7 (ring run, tt).
 The tail was cut to 210 uA with floors of 84 uA a side, which moved the jump below 350 MHz and gave a ratio of 2.58 in the same run.
-The jump itself remains, and at ss_cold it sits near VCONT 0.5 V (see the early measurement below).
+The jump itself remains, and at ss_cold it sits between VCONT 0.55 and 0.8 V (see the early measurement below).
 
 ## d_cosim nodes met analog nodes of the same name
 
@@ -82,3 +82,36 @@ With the fault planted, function_typical then fails at 100 % in 2 min 22 s (`sig
 
 The converter and trim driver testbenches ran as plain `ngspice -b` decks with no .spiceinit, so ngspice printed "No compatibility mode selected!" and read the kit's models wrongly, and they named the kit by its install path.
 Every deck outside signoff now runs through `tests/run_decks.tcl`, which gives it its own folder under build/, the kit's spinit as .spiceinit there, and the kit's models and cells from `$PDK_ROOT`; a deck that does not print `compatibility mode = hsa` fails.
+
+## Early measurement at ss_cold and ff_hot
+
+The tuning bench was run once at each corner before the trim is resized (`signoff sim signoff/cavot.toml tuning --corner ss_cold` and `--corner ff_hot`, schematic, outside CI, on commit 1c0e26b).
+Their logs are identical to those of the same bench in that commit's clean-clone CI run.
+
+| f at VCONT 0.6 V (MHz) | codes 0 to 15 |
+|---|---|
+| ss_cold | 117.9, 120.1, 122.3, 124.3, 126.1, 128.1, 130.3, 132.6, 134.9, 138.8, 145.7, 158.8, 177.1, 201.2, 226.5, 250.9 |
+| ff_hot | 547.5, 579.5, 608.0, 636.0, 662.9, 688.8, 713.0, 738.2, 770.1, 795.8, then no clock at codes 10 to 15 |
+
+At ss_cold the bench itself prints a figure only for code 15; codes 0 to 14 are read here from the rising edges of OUT_I in the same run's code table, whose periods agree within 0.2 % (see the next failure).
+- Untrimmed spread, f(0.6 V) at code 1000: 770.1 MHz at ff_hot over 134.9 MHz at ss_cold is 5.71; with 1014.2 MHz at ff_cold (search bench, CI run) it is 7.52. Both are far above the 2.8 the trim covers.
+- Tuning-shape ratios against the budgets f(0.2 V) >= 1.53 f(0.6 V) and f(1.0 V) <= 0.65 f(0.6 V): at ff_hot, code 0 (the only landing code), 704.7 / 547.5 = 1.29 and 268.1 / 547.5 = 0.49; at ss_cold, code 15, the ring stops at VCONT 0.2 and 0.25 V, so the first ratio has no value (f(0.3 V) / f(0.6 V) = 722.9 / 250.9 = 2.88), and 96.0 / 250.9 = 0.38.
+- f at VCONT 1.0 V at ss_cold: 96.0 MHz at code 15, the only code the bench sweeps there.
+- Highest frequency the search visits: 770.1 MHz at ff_hot (code 1000, the search then steps down to 0000). At ss_cold the bench prints none, because code 1000 has no figure of its own; read from the edges it is 134.9 MHz at code 1000, where the count of about 8.6 reads as a dead ring and the search steps down to 0000 with VALID low.
+- At ss_cold, code 15 runs at 500.6 MHz at VCONT 0.5 V and 399.7 MHz at 0.55 V, has no steady clock from 0.6 to 0.75 V, and runs at 108.9 MHz at 0.8 V: the loads leave triode there and the ring jumps to its rail-to-rail mode.
+
+So the spread exceeds 2.8 and the ring stops at ss_cold at the top of the VCONT range.
+The base, the unit segment and the cross-coupled pair are not resized from these figures yet; the rows they break stand in `signoff/pending`.
+
+## Code table too short for the slow codes at ss_cold
+
+The code table holds each code for 60 ns, enough for 8 settled periods at 200 MHz after the 5 ns skip.
+At ss_cold and VCONT 0.6 V codes 0 to 14 run at 118 to 227 MHz with equal periods, but only 4 to 7 settled periods fall in their windows, so the search and tuning benches read them as having no steady clock; at ss_hot the same holds for codes 0 to 6, at 134 to 216 MHz (search bench, `signoff sim`), and the band, KVCO, start-up, swing and settling rows are not judged there (early measurement above).
+Not fixed yet: a longer hold at every code adds about a third to every code table in CI. The clock is steady; the rows that are not judged stand in `signoff/pending` with this reason.
+
+## Search ended on a too-small timestep at ss_hot
+
+In the clean-clone CI run of commit 1c0e26b, the ss_hot search stopped at 672 ns with "timestep too small" at the trim driver's inverted bit 3, when the first code edge from the logic arrived, so trim_accuracy had no value at ss_hot.
+The same deck run by hand to 760 ns with the kit's spinit stopped at the same point; with d_cosim's delay at 100 ps instead of 10 ps, or with reltol 1e-4, it ran through, which points at the trapezoidal rule meeting the event edge rather than at the circuit.
+The search's d_cosim deck now integrates with Gear, which ran through in the same trial. On the tt code table the two methods agree within 0.06 % at every code (the code-table deck by hand, schematic).
+With Gear the whole ss_hot search ran to its end: code 1111, VALID low, 381.9 MHz after DONE over 28 periods, 23.6 % off (`signoff sim signoff/cavot.toml search --corner ss_hot`, schematic).
