@@ -6,7 +6,7 @@ CORNER ?= tt
 # every configuration, not the limits file that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test blocks trim sweep clean
+.PHONY: all test blocks signoff-run trim sweep clean
 
 all: build/cavot_trim_cosim.vvp
 
@@ -19,12 +19,17 @@ build/cavot_trim_cosim.vvp: rtl/cavot_trim.sv rtl/cavot_trim_cosim.sv
 blocks:
 	tclsh tests/run_decks.tcl tests/blocks/d2s_tt.sp tests/blocks/trim_driver_tt.sp
 
-# CI: measurement tests, logic testbench and d_cosim bridge, blocks, signoff, open items
+# CI: measurement tests, logic testbench and d_cosim bridge, then the blocks alongside signoff
+# The block testbenches run beside signoff's own runs, because one after the other they add
+# about a minute and a half to CI.
 test: all
 	tclsh tests/tcl/run.tcl
 	tclsh tests/logic/run.tcl
 	tclsh tests/run_decks.tcl tests/logic/cosim_smoke.sp
-	$(MAKE) blocks
+	$(MAKE) -j2 blocks signoff-run
+
+# every configuration through signoff, then the open items
+signoff-run: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -41,18 +41,15 @@ VSTART STARTS 0 PWL(0 0 200n 0 200.2n $vdd)
 
 * search logic through d_cosim
 * Digital nodes carry a d_ prefix, because ngspice folds case and TRIM0 would meet trim0.
-* Every bridge has a 10 ps delay, because XSPICE would otherwise give it 1 ns.
+* The input bridge has a 10 ps delay, because XSPICE would otherwise give it 1 ns.
+* The logic's outputs follow its inputs after 100 ps: with 10 ps the ss_hot run ended on a
+* too-small timestep at the trim driver's inverted bit 3 when the first code edge arrived.
 ABIN \[REFA RSTS STARTS VCO_TAP\] \[d_clk_ref d_rst_n d_start d_vco_clk\] to_digital
 .model to_digital adc_bridge in_low=$half in_high=$half rise_delay=10p fall_delay=10p
 ALOGIC \[d_clk_ref d_rst_n d_start d_vco_clk\] \[d_trim3 d_trim2 d_trim1 d_trim0 d_done d_valid\] search
-.model search d_cosim simulation=\"ivlng\" delay=10p sim_args=\[\"$logic\"\]
+.model search d_cosim simulation=\"ivlng\" delay=100p sim_args=\[\"$logic\"\]
 ABOUT \[d_trim3 d_trim2 d_trim1 d_trim0 d_done d_valid\] \[TL3 TL2 TL1 TL0 DONE VALID\] to_analog
 .model to_analog dac_bridge out_low=0 out_high=$vdd t_rise=100p t_fall=100p
-
-* Gear integration, because with the trapezoidal rule the ss_hot run ended on a too-small
-* timestep at the trim driver's inverted bit 3 when the first code edge arrived at 672 ns;
-* on the tt code table the two methods agree within 0.06 %.
-.option method=gear
 
 * code into the macro through kit buffers
 XTB0 TL0 0 0 VDD VDD TRIM0 sky130_fd_sc_hd__buf_2

@@ -42,7 +42,7 @@ The search bench at the other corners, from one `signoff run signoff/cavot.toml`
 |---|---|---|---|---|---|
 | tt | 0101 | 1 | 509.9 MHz | 5.86 % | +14.3 % |
 | ss_cold | 0000 | 0 | fewer than 20 periods | not measured | -73.0 % |
-| ss_hot | 1111 | 0 | 381.9 MHz | 23.6 % | -46.9 % |
+| ss_hot | 1111 | 0 | 382.0 MHz | 23.6 % | -46.9 % |
 | ff_cold | 0000 | 0 | 724.4 MHz | 44.9 % | +102.9 % |
 | ff_hot | 0000 | 1 | 547.4 MHz | 9.49 % | +54.1 % |
 
@@ -69,7 +69,7 @@ The checks of every landing run with:
 make test
 ```
 
-It runs the tests of the measurement code, the search logic's testbench, the d_cosim smoke deck and the block testbenches, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+It runs the tests of the measurement code, the search logic's testbench and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
 On this machine (8 cores) `.ci/run` took 20 min 19 s in its last clean-clone run that reached the verdict with every row of the specification open or met.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner; it takes more than an hour on one core.

@@ -112,6 +112,8 @@ Not fixed yet: a longer hold at every code adds about a third to every code tabl
 ## Search ended on a too-small timestep at ss_hot
 
 In the clean-clone CI run of commit 1c0e26b, the ss_hot search stopped at 672 ns with "timestep too small" at the trim driver's inverted bit 3, when the first code edge from the logic arrived, so trim_accuracy had no value at ss_hot.
-The same deck run by hand to 760 ns with the kit's spinit stopped at the same point; with d_cosim's delay at 100 ps instead of 10 ps, or with reltol 1e-4, it ran through, which points at the trapezoidal rule meeting the event edge rather than at the circuit.
-The search's d_cosim deck now integrates with Gear, which ran through in the same trial. On the tt code table the two methods agree within 0.06 % at every code (the code-table deck by hand, schematic).
-With Gear the whole ss_hot search ran to its end: code 1111, VALID low, 381.9 MHz after DONE over 28 periods, 23.6 % off (`signoff sim signoff/cavot.toml search --corner ss_hot`, schematic).
+The same deck run by hand to 760 ns with the kit's spinit stopped at the same point, and also with 500 ps dac_bridge edges or with rshunt 1e15; it ran through with d_cosim's output delay at 100 ps instead of 10 ps, with reltol 1e-4, or with Gear integration.
+Gear was tried first: on the tt code table it agrees with the trapezoidal rule within 0.06 % at every code (the code-table deck by hand, schematic), and it carried the whole ss_hot search to its end (code 1111, VALID low, 381.9 MHz after DONE over 28 periods, 23.6 %; `signoff sim signoff/cavot.toml search --corner ss_hot`, schematic).
+But it made the ff_cold search deck 28 % slower (804 s against 627 s, by hand), and the clean-clone CI run of commit 9183c7e took 30 min 56 s.
+The logic's output delay in the search deck is now 100 ps, with the trapezoidal rule. Why 10 ps fails is not known: the runs show only that the deck fails with the 10 ps delay and the trapezoidal rule together, and runs through when either is changed.
+With it the whole ss_hot search ran to its end: code 1111, VALID low, 382.0 MHz after DONE over 28 periods, 23.6 % off (`signoff sim signoff/cavot.toml search --corner ss_hot`, schematic).
