@@ -71,7 +71,7 @@ make test
 
 It runs the tests of the measurement code, the search logic's testbench and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
-On this machine (8 cores) `.ci/run` took 20 min 19 s in its last clean-clone run that reached the verdict with every row of the specification open or met.
+On this machine (8 cores) `.ci/run` took 26 min 32 s (163 CPU-minutes, user and system) in a clean-clone run of commit d500d98 with an empty HOME; it ended SIGNOFF OPEN, with exit 0.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner; it takes more than an hour on one core.
 
 ## Tools
