@@ -146,7 +146,7 @@ Review of the first cut
    * - 21
      - Two long jobs set CI's wall time.
      - medium
-     - Not fixed yet.
+     - Partly: the block testbenches run beside signoff. The search bench's long transients are not split yet; in the clean-clone run of commit 9183c7e the ff_cold search, started after the first eight runs, ended last. The run of commit d500d98 took 26 min 32 s on 8 cores.
      - ``.ci/run`` prints its wall time, and the README records it.
    * - 22
      - Block testbenches ran without the kit's compatibility mode, and benches typed the kit's path.

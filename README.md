@@ -36,7 +36,7 @@ Each names the run that made it, all on 2026-12-25.
 | stretch: KVCO max/min | at most 2.0 | 2.62, missed | same run |
 | stretch: upper frequency | at least 1 GHz | 753.9 MHz, missed | same run |
 
-The search bench at the other corners, from one `signoff run signoff/cavot.toml` (schematic; the ss_hot row from `signoff sim signoff/cavot.toml search --corner ss_hot`), shows how far the first cut is from the specification there:
+The search bench at every corner, from the `signoff run signoff/cavot.toml` of the clean-clone CI run of commit d500d98 (schematic), shows how far the first cut is from the specification there:
 
 | corner | code after the search | VALID | f after DONE | error | untrimmed (code 1000) |
 |---|---|---|---|---|---|

@@ -100,7 +100,7 @@ At ss_cold the bench itself prints a figure only for code 15; codes 0 to 14 are 
 - Highest frequency the search visits: 770.1 MHz at ff_hot (code 1000, the search then steps down to 0000). At ss_cold the bench prints none, because code 1000 has no figure of its own; read from the edges it is 134.9 MHz at code 1000, where the count of about 8.6 reads as a dead ring and the search steps down to 0000 with VALID low.
 - At ss_cold, code 15 runs at 500.6 MHz at VCONT 0.5 V and 399.7 MHz at 0.55 V, has no steady clock from 0.6 to 0.75 V, and runs at 108.9 MHz at 0.8 V: the loads leave triode there and the ring jumps to its rail-to-rail mode.
 
-So the spread exceeds 2.8 and the ring stops at ss_cold at the top of the VCONT range.
+So the spread exceeds 2.8, and at ss_cold the ring stops at the low end of the VCONT range (0.2 and 0.25 V at code 15), where the band's top should be.
 The base, the unit segment and the cross-coupled pair are not resized from these figures yet; the rows they break stand in `signoff/pending`.
 
 ## Code table too short for the slow codes at ss_cold
