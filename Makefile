@@ -6,14 +6,20 @@ CORNER ?= tt
 # every configuration, not the limits file that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test blocks signoff-run trim sweep clean
+.PHONY: all test blocks signoff-run trim sweep layout clean
 
-all: build/cavot_trim_cosim.vvp
+all: build/cavot_trim_cosim.vvp layout
 
 # search logic for d_cosim
 build/cavot_trim_cosim.vvp: rtl/cavot_trim.sv rtl/cavot_trim_cosim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -s cavot_trim_cosim -o $@ $^
+
+# drawn ring, .mag and GDS in build/layout
+# The folder is emptied first, so that no generated device cell of an earlier run is kept.
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cavot_ring.tcl
 
 # block testbenches at tt, each in its own folder with the kit's spinit
 blocks:
@@ -37,9 +43,17 @@ signoff-run: all
 trim: all
 	signoff sim signoff/cavot.toml search --corner $(CORNER)
 
-# frequency and KVCO against VCONT for every code
+# frequency and KVCO against VCONT for every code, or those in CODES, JOBS ngspice runs at once
+JOBS ?= $(shell nproc)
+CODES ?=
 sweep: all
-	signoff sim benches/sweep.toml sweep --corner $(CORNER)
+	JOBS=$(JOBS) CODES="$(CODES)" signoff sim benches/sweep.toml sweep --corner $(CORNER)
+
+# tuning curve PNG from a sweep's table
+SWEEP_TABLE ?= build/signoff/sweep.sim.sweep/spec/sweep/$(CORNER)/sweep_table.txt
+.PHONY: plots
+plots:
+	tclsh doc/plots/tuning_curve.tcl $(SWEEP_TABLE) doc/plots/tuning_curve.png
 
 clean:
 	rm -rf build

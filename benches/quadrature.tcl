@@ -49,4 +49,6 @@ while {abs($f1 / $target - 1.0) > 0.01} {
 }
 bench::say "phase error rising [format %.3f [dict get $phase rise]] deg, falling [format %.3f [dict get $phase fall]] deg"
 bench::figure frequency_mhz [expr {$f1 / 1e6}]
+bench::figure phase_rise_deg [dict get $phase rise]
+bench::figure phase_fall_deg [dict get $phase fall]
 bench::figure phase_error_deg [expr {max(abs([dict get $phase rise]), abs([dict get $phase fall]))}]

@@ -4,23 +4,7 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 set vdd [bench::vdd]
 set half [expr {$vdd / 2.0}]
-set stop 2270e-9
-
-# Every code at 0.6 V, before the search
-set table [bench::code_table 0.6]
-set frequencies [dict get $table frequencies]
-bench::print_codes $frequencies
-
-# A ring with no edge at any code is dead
-# Whatever code the search sets, such a part gives no clock, which is 100 % off. The search
-# itself is not run on it, because ngspice's long steps over a stopped ring end the d_cosim
-# transient on a too-small timestep at the first code edge.
-if {[tcl::mathop::+ {*}[dict get $table edges]] == 0} {
-    bench::say "OUT_I has no rising edge at any code at VCONT 0.6 V: no clock, so the search is not run"
-    puts "periods = 0"
-    bench::figure error_pct 100
-    exit 0
-}
+set stop 2210e-9
 
 # Search logic on the transistors
 # The image is copied into the run folder and named there without a path, because ngspice
@@ -37,7 +21,10 @@ append body "
 VREF REFS 0 PULSE(0 $vdd 16n 200p 200p 15.8n 32n)
 RREF REFS REFA 50
 VRST RSTS 0 PWL(0 0 40n 0 40.2n $vdd)
-VSTART STARTS 0 PWL(0 0 200n 0 200.2n $vdd)
+* START rises just after the reference edge at 112 ns, the first one at which the logic's reset
+* synchroniser has released, so its edge detector samples START low once and the search
+* begins at 176 ns. The bias lines settle from IREF well before that.
+VSTART STARTS 0 PWL(0 0 120n 0 120.2n $vdd)
 
 * search logic through d_cosim
 * Digital nodes carry a d_ prefix, because ngspice folds case and TRIM0 would meet trim0.
@@ -60,7 +47,34 @@ XTB3 TL3 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
 set control "save v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)
 tran 10p [format %.6gn [expr {$stop * 1e9}]]
 wrdata search.txt v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)"
-set data [bench::run search [bench::deck "Cavot search at VCONT 0.6 V" $body $control] search.txt]
+set search [list search [bench::deck "Cavot search at VCONT 0.6 V" $body $control] search.txt]
+
+# Every code at 0.6 V beside the search, three transients side by side
+# A search over a dead ring ends on a too-small timestep at the first code edge, which also
+# stops the code table; the code table is then run alone to tell a dead ring from a fault
+# of the bench.
+if {[catch {bench::run_many [concat [bench::code_jobs 0.6] [list $search]] 3} tables]} {
+    set failure $tables
+    set table [bench::code_result [bench::run_many [bench::code_jobs 0.6] 2]]
+    bench::print_codes [dict get $table frequencies]
+    if {[tcl::mathop::+ {*}[dict get $table edges]] == 0} {
+        # Whatever code the search sets, such a part gives no clock, which is 100 % off
+        bench::say "OUT_I has no rising edge at any code at VCONT 0.6 V: no clock ($failure)"
+        puts "periods = 0"
+        bench::figure error_pct 100
+        exit 0
+    }
+    error $failure
+}
+set table [bench::code_result [lrange $tables 0 1]]
+set frequencies [dict get $table frequencies]
+bench::print_codes $frequencies
+set data [lindex $tables 2]
+if {[catch {measure::max_step_pct $frequencies} step]} {
+    bench::say "no largest code step: $step"
+} else {
+    bench::figure max_step_pct $step
+}
 set time [measure::column $data time]
 foreach name {out_i vco_tap en trim0 trim1 trim2 trim3 done valid} {
     set wave($name) [measure::column $data v($name)]

@@ -6,7 +6,8 @@ set vdd [bench::vdd]
 set half [expr {$vdd / 2.0}]
 
 # Codes the search can land on
-set frequencies [bench::code_frequencies 0.6]
+set table [bench::code_table 0.6]
+set frequencies [dict get $table frequencies]
 bench::print_codes $frequencies
 set landing [measure::landing_codes $frequencies]
 bench::say "landing codes: $landing"
@@ -16,6 +17,16 @@ if {[catch {measure::visited_max $frequencies} visited]} {
     bench::say "highest frequency the search visits [format %.1f [expr {$visited / 1e6}]] MHz"
     bench::figure visited_max_mhz [expr {$visited / 1e6}]
 }
+
+# OUT_I swing at every code the search visits
+# A code with no steady clock keeps what is left of its swing, so a dead code fails the row.
+set smallest inf
+foreach code [measure::visited_codes $frequencies] {
+    set swing [lindex [dict get $table swings] $code]
+    bench::say "visited code $code: OUT_I swing [format %.1f $swing] %"
+    set smallest [expr {min($smallest, $swing)}]
+}
+bench::figure visited_swing_pct $smallest
 
 # Judge only landing codes with a steady clock at 0.6 V
 set judged {}
@@ -47,9 +58,11 @@ if {[llength $sweeps] == 0} {
 set worst [dict create f_top inf f_bottom 0 kvco 0 swing inf start 0 settle ""]
 set all_measured $complete
 set start_failed 0
-foreach code $sweeps {
-    # Sweep 0.2 to 1.0 V
-    set result [bench::sweep $code]
+# Sweep 0.2 to 1.0 V, the codes side by side
+set tables [bench::run_many [lmap code $sweeps {bench::sweep_job $code}] 3]
+set starts {}
+foreach code $sweeps data $tables {
+    set result [bench::sweep_result $code $data]
     set settle [dict get $result gate_settle]
     if {$settle ne ""} {
         set before [dict get $worst settle]
@@ -81,7 +94,7 @@ foreach code $sweeps {
         bench::say "code $code: f(0.2 V) [format %.1f [expr {[dict get $edges f_top] / 1e6}]] MHz, f(1.0 V) [format %.1f [expr {[dict get $edges f_bottom] / 1e6}]] MHz, KVCO ratio [format %.3f $ratio]"
     }
 
-    # Enable steps at the band edges
+    # VCONT of each band edge
     foreach target {700e6 350e6} {
         set vcont 0.2
         foreach {v1 f1} [lrange $sweep 0 end-2] {v2 f2} [lrange $sweep 2 end] {
@@ -96,29 +109,39 @@ foreach code $sweeps {
                 set vcont $v2
             }
         }
-        set vcont [format %.4f $vcont]
-        set name start[expr {int($target / 1e6)}]_$code
-        set body [bench::fixture $vcont "PWL(0 0 5n 0 5.1n $vdd)" [bench::trim_sources $code]]
-        set control "save v(OUT_I) v(EN) i(VDD)
+        lappend starts [list $code $target [format %.4f $vcont]]
+    }
+}
+
+# Enable steps at the band edges, side by side
+set jobs {}
+foreach start $starts {
+    lassign $start code target vcont
+    set name start[expr {int($target / 1e6)}]_$code
+    set body [bench::fixture $vcont "PWL(0 0 5n 0 5.1n $vdd)" [bench::trim_sources $code]]
+    set control "save v(OUT_I) v(EN) i(VDD)
 tran 10p 60n
 wrdata $name.txt v(OUT_I) v(EN) i(VDD)"
-        set data [bench::run $name [bench::deck "Cavot enable at VCONT $vcont, code $code" $body $control] $name.txt]
-        set time [measure::column $data time]
-        set out [measure::column $data v(out_i)]
-        if {[catch {measure::startup_time $time [measure::column $data v(en)] $out $vdd} start]} {
-            bench::say "code $code, enable at $vcont V: no start-up time ($start)"
-            set start_failed 1
-            continue
-        }
-        dict set worst start [expr {max([dict get $worst start], $start)}]
-        bench::say "code $code, enable at $vcont V ([expr {int($target / 1e6)}] MHz): starts in [format %.2f [expr {$start * 1e9}]] ns"
-        if {$target == 700e6} {
-            lassign [measure::last_periods $time $out $vdd 8] from to
-            set idd [expr {-[measure::mean $time [measure::column $data i(vdd)] $from $to]}]
-            bench::say "code $code: supply current [format %.3f [expr {$idd * 1e3}]] mA at $vcont V"
-            if {![dict exists $worst idd] || $idd > [dict get $worst idd]} {
-                dict set worst idd $idd
-            }
+    lappend jobs [list $name [bench::deck "Cavot enable at VCONT $vcont, code $code" $body $control] $name.txt]
+}
+set tables [expr {[llength $jobs] ? [bench::run_many $jobs 3] : {}}]
+foreach start $starts data $tables {
+    lassign $start code target vcont
+    set time [measure::column $data time]
+    set out [measure::column $data v(out_i)]
+    if {[catch {measure::startup_time $time [measure::column $data v(en)] $out $vdd} start]} {
+        bench::say "code $code, enable at $vcont V: no start-up time ($start)"
+        set start_failed 1
+        continue
+    }
+    dict set worst start [expr {max([dict get $worst start], $start)}]
+    bench::say "code $code, enable at $vcont V ([expr {int($target / 1e6)}] MHz): starts in [format %.2f [expr {$start * 1e9}]] ns"
+    if {$target == 700e6} {
+        lassign [measure::last_periods $time $out $vdd 8] from to
+        set idd [expr {-[measure::mean $time [measure::column $data i(vdd)] $from $to]}]
+        bench::say "code $code: supply current [format %.3f [expr {$idd * 1e3}]] mA at $vcont V"
+        if {![dict exists $worst idd] || $idd > [dict get $worst idd]} {
+            dict set worst idd $idd
         }
     }
 }

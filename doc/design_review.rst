@@ -111,18 +111,18 @@ Review of the first cut
    * - 14
      - The untrimmed spread at code 1000 is 7.5, where the load device alone sets 3.95 to 4.47 and the trim covers 3.30.
      - high
-     - Not fixed yet: the cell is to be redesigned so the ring adds nothing to the device's spread. Stands in signoff/pending under trim_accuracy.
-     - ``search`` prints ``untrimmed_pct`` at every corner.
+     - The cell was redesigned: loads at L 0.35 um, no MIM on the ring nodes (an NMOS capacitor in inversion and the drawn ring's wiring instead), a wider input pair and a larger tail. A varactor node capacitance was tried in both orientations and not kept (doc/failures.md).
+     - ``search`` prints ``untrimmed_pct`` and ``max_step_pct`` at every corner; the README states the spread and the between-corner estimate.
    * - 15
      - The sixteen codes span 1.80 at tt where the load conductance spans 2.74, and ff codes 10 to 15 give no clock.
      - high
-     - Not fixed yet. Stands in signoff/pending under trim_accuracy and visited_swing.
+     - Cause found by calculation: the segments' channel at L 1 um added half the node capacitance by code 15. The segments are now 0.45 um fingers at L 0.35 um. What remains of the loss is the conductance floor, a fixed part of the base.
      - The code table of ``search`` and ``tuning`` at every corner.
    * - 16
      - A fixed tail cannot suit the ss_cold 350 MHz point and ff_cold at code 1000.
      - high
-     - Not fixed yet. Stands in signoff/pending as visited_swing.
-     - None yet; the swing at the visited codes is to become a row of the project's configuration.
+     - Tail of 3.15 units, a conductance floor that bounds the swing at ss_cold, a diode clamp that keeps the ring out of its rail-to-rail mode near VCONT 1.0 V, and a converter preamp that toggles on 20 mV.
+     - The project's own row visited_swing, from ``tuning`` at every corner.
    * - 17
      - ff_cold at code 1000 runs above the 1.25 GHz that the flow was to time.
      - medium
@@ -131,22 +131,22 @@ Review of the first cut
    * - 18
      - The quadrature budget left nothing for the ring, and the converter mirrors set opposite rising and falling errors.
      - high
-     - Not fixed yet. Stands in signoff/pending under quadrature.
-     - ``quadrature``, 30 fixed seeds at tt.
+     - The converter has a standard-threshold preamp with resistor loads and a core of twice the current with larger mirrors: 7.6 mV rising and 6.8 mV falling of input-referred sigma over 30 seeds (the converter's offset deck), against 30 mV before. The 2.5 mV budget is not met.
+     - ``quadrature``, 30 fixed seeds at tt, with the stretch rows quadrature_rise_sigma and quadrature_fall_sigma.
    * - 19
      - VALID passes about 437 to 563 MHz, not the +-8 % of trim_accuracy.
      - medium
-     - The README describes VALID as a failed-search flag. Logic bench cases at both edges of the window are not written yet.
-     - ``tests/logic/cavot_trim_tb.sv`` for the stopped, slow and fast cases.
+     - The README describes VALID as a failed-search flag and gives its window. The logic testbench has cases at both edges of it.
+     - ``tests/logic/cavot_trim_tb.sv``: 445 and 555 MHz read VALID low at half the window phases and are listed misses; 425, 455, 545 and 580 MHz pass.
    * - 20
      - ss_cold at 135 MHz at code 1000 counts below 12 and is walked down to 0000.
      - medium
-     - Not fixed yet: the slowest corner must keep more than 250 MHz at code 1000. Stands in signoff/pending under trim_accuracy.
+     - The redesigned ring keeps ss_cold far above 250 MHz at code 1000.
      - The code table of ``search`` at ss_cold.
    * - 21
      - Two long jobs set CI's wall time.
      - medium
-     - Partly: the block testbenches run beside signoff. The search bench's long transients are not split yet; in the clean-clone run of commit 9183c7e the ff_cold search, started after the first eight runs, ended last. The run of commit d500d98 took 26 min 32 s on 8 cores.
+     - The code table runs as two transients beside the d_cosim search, the tuning bench's sweeps and enable steps run side by side (at most three ngspice runs a job), and START rises at the first reference edge after reset. The code table's step was chosen by measurement (doc/failures.md).
      - ``.ci/run`` prints its wall time, and the README records it.
    * - 22
      - Block testbenches ran without the kit's compatibility mode, and benches typed the kit's path.

@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] jobs.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -109,7 +110,6 @@ proc bench::deck {title body control} {
     return "$title
 .include [setting HEADER]
 .include [setting NETLIST]
-.include $root/spice/cavot_ring.sp
 .include $root/spice/cavot_vco.sp
 .include $cells
 
@@ -153,50 +153,85 @@ proc bench::run {name text data} {
     return [measure::read_wrdata [file join $folder $data]]
 }
 
-# Frequency of every code at one control voltage, codes stepped in one transient
+# Run decks side by side, at most max ngspice processes at once
+# Each job is {name text data}, as bench::run takes them; the tables come back in that order.
+proc bench::run_many {jobs max} {
+    return [jobs::run_decks $jobs $max]
+}
+
+# Frequency of every code at one control voltage
 proc bench::code_frequencies {vcont} {
     return [dict get [code_table $vcont] frequencies]
 }
 
-# The same, as a dict of frequencies and of OUT_I rising edges in each code's window
+# Every code at one control voltage, as a dict of frequencies, OUT_I rising edges and
+# OUT_I swing in each code's window
 proc bench::code_table {vcont} {
+    return [code_result [run_many [code_jobs $vcont] 2]]
+}
+
+# Codes 0 to 7 and 8 to 15 as two jobs, each stepping its codes in one transient
+# The two halves run side by side, because one transient of sixteen codes set the bench's
+# wall time.
+proc bench::code_jobs {vcont} {
     variable code_hold
-    set codes {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend codes $code
-    }
     set vdd [vdd]
-    set trim {}
-    foreach bit {0 1 2 3} {
-        set levels {}
-        foreach code $codes {
-            lappend levels [expr {($code >> $bit) & 1 ? $vdd : 0}]
+    set jobs {}
+    foreach half {0 1} {
+        set codes {}
+        for {set code [expr {8 * $half}]} {$code < 8 * $half + 8} {incr code} {
+            lappend codes $code
         }
-        lappend trim [steps $levels $code_hold]
+        set trim {}
+        foreach bit {0 1 2 3} {
+            set levels {}
+            foreach code $codes {
+                lappend levels [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            }
+            lappend trim [steps $levels $code_hold]
+        }
+        set stop [expr {8 * $code_hold}]
+        set body [fixture $vcont "PWL(0 0 1n 0 1.1n $vdd)" $trim]
+        # A 20 ps step moved no code's frequency by more than 0.05 % against 10 ps (tt,
+        # extracted ring), inside the 0.2 % that a step may cost.
+        set control "save v(OUT_I)
+tran 20p [format %.4gn [expr {$stop * 1e9}]]
+wrdata codes$half.txt v(OUT_I)"
+        lappend jobs [list codes$half [deck "Cavot codes [lindex $codes 0] to [lindex $codes end] at VCONT $vcont" $body $control] codes$half.txt]
     }
-    set stop [expr {16 * $code_hold}]
-    set body [fixture $vcont "PWL(0 0 1n 0 1.1n $vdd)" $trim]
-    set control "save v(OUT_I)
-tran 10p [format %.4gn [expr {$stop * 1e9}]]
-wrdata codes.txt v(OUT_I)"
-    set data [run codes [deck "Cavot code step at VCONT $vcont" $body $control] codes.txt]
-    set time [measure::column $data time]
-    set out [measure::column $data v(out_i)]
+    return $jobs
+}
+
+# Read the two halves
+proc bench::code_result {tables} {
+    variable code_hold
+    set vdd [vdd]
     set frequencies {}
     set edges {}
-    foreach code $codes {
-        set from [expr {$code * $code_hold}]
-        set to [expr {$from + $code_hold}]
-        lappend edges [llength [measure::crossings $time $out [expr {$vdd / 2.0}] rise $from $to]]
-        # A code with no steady clock is kept as none; the search's count there is unknown
-        if {[catch {measure::frequency_window $time $out $vdd $from $to} result]} {
-            say "code $code at $vcont V: no steady clock ($result)"
-            lappend frequencies none
-        } else {
-            lappend frequencies [dict get $result frequency]
+    set swings {}
+    foreach data $tables half {0 1} {
+        set time [measure::column $data time]
+        set out [measure::column $data v(out_i)]
+        for {set slot 0} {$slot < 8} {incr slot} {
+            set code [expr {8 * $half + $slot}]
+            set from [expr {$slot * $code_hold}]
+            set to [expr {$from + $code_hold}]
+            lappend edges [llength [measure::crossings $time $out [expr {$vdd / 2.0}] rise $from $to]]
+
+            # Swing over the second half of the window, after the code has settled
+            lassign [Slice $time $out [expr {$from + $code_hold / 2.0}] $to] part values
+            lappend swings [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $vdd * 100.0}]
+
+            # A code with no steady clock is kept as none; the search's count there is unknown
+            if {[catch {measure::frequency_window $time $out $vdd $from $to} result]} {
+                say "code $code: no steady clock ($result)"
+                lappend frequencies none
+            } else {
+                lappend frequencies [dict get $result frequency]
+            }
         }
     }
-    return [dict create frequencies $frequencies edges $edges]
+    return [dict create frequencies $frequencies edges $edges swings $swings]
 }
 
 # Log the code table
@@ -236,32 +271,54 @@ proc bench::Slice {time values from to} {
 # Returns a dict: points (VCONT f swing, f empty where no clock settled) and gate_settle,
 # empty at code 0000, which enables no segment
 proc bench::sweep {code} {
-    set vdd [vdd]
+    return [sweep_result $code [run {*}[sweep_job $code]]]
+}
 
-    # Slow points near 1.0 V get more time, for 8 settled periods down to 85 MHz
+# Sweep points and the time each is held
+# Points from 0.75 V up get more time, for 8 settled periods down to 85 MHz
+# At ss_cold the ring runs near 250 MHz at 0.75 V, where 45 ns held only 6 settled periods.
+proc bench::sweep_steps {} {
     set points {}
     set holds {}
     for {set step 0} {$step <= 16} {incr step} {
         set vcont [expr {0.2 + 0.05 * $step}]
         lappend points [format %.2f $vcont]
-        lappend holds [expr {$vcont < 0.775 ? 45e-9 : 110e-9}]
+        lappend holds [expr {$vcont < 0.725 ? 45e-9 : 110e-9}]
     }
+    return [list $points $holds]
+}
+
+# Highest enabled segment gate, empty at code 0000
+proc bench::sweep_gate {code} {
+    foreach bit {3 2 1 0} {
+        if {($code >> $bit) & 1} {
+            return G$bit
+        }
+    }
+    return ""
+}
+
+# One code's sweep as a job {name text data}, for bench::run or bench::run_many
+proc bench::sweep_job {code} {
+    set vdd [vdd]
+    lassign [sweep_steps] points holds
     set stop [tcl::mathop::+ {*}$holds]
 
     # Probe the highest enabled segment gate
-    set on ""
-    foreach bit {3 2 1 0} {
-        if {($code >> $bit) & 1} {
-            set on G$bit
-            break
-        }
-    }
+    set on [sweep_gate $code]
     set probe [expr {$on eq "" ? "" : " v(XDUT.$on)"}]
     set body [fixture [steps $points $holds] "PWL(0 0 1n 0 1.1n $vdd)" [trim_sources $code]]
     set control "save v(OUT_I) v(OUT_Q) v(VCONT)$probe
 tran 10p [format %.6gn [expr {$stop * 1e9}]]
 wrdata sweep$code.txt v(OUT_I) v(OUT_Q) v(VCONT)$probe"
-    set data [run sweep$code [deck "Cavot VCONT sweep, code $code" $body $control] sweep$code.txt]
+    return [list sweep$code [deck "Cavot VCONT sweep, code $code" $body $control] sweep$code.txt]
+}
+
+# Read one code's sweep from the table its job wrote, as bench::sweep returns it
+proc bench::sweep_result {code data} {
+    set vdd [vdd]
+    lassign [sweep_steps] points holds
+    set on [sweep_gate $code]
     set time [measure::column $data time]
     set out_i [measure::column $data v(out_i)]
     set out_q [measure::column $data v(out_q)]

@@ -620,3 +620,38 @@ proc measure::worst_error_pct {frequencies codes} {
 }
 
 package provide measure 1.0
+
+# Codes the search visits, whichever way each count reads
+proc measure::visited_codes {frequencies} {
+    set frequencies [Frequencies $frequencies]
+    set visited {}
+    foreach path [SearchPaths $frequencies 8 3 {}] {
+        foreach code [lindex $path 1] {
+            if {$code ni $visited} {
+                lappend visited $code
+            }
+        }
+    }
+    return [lsort -integer $visited]
+}
+
+# Largest step between neighbouring codes, in percent of the lower code's frequency
+proc measure::max_step_pct {frequencies} {
+    set frequencies [Frequencies $frequencies]
+    set largest {}
+    for {set code 0} {$code < 15} {incr code} {
+        set low [lindex $frequencies $code]
+        set high [lindex $frequencies $code+1]
+        if {$low eq "none" || $high eq "none"} {
+            continue
+        }
+        set step [expr {abs($high / $low - 1.0) * 100.0}]
+        if {$largest eq {} || $step > $largest} {
+            set largest $step
+        }
+    }
+    if {$largest eq {}} {
+        Fail UNKNOWN "no two neighbouring codes both have a steady clock"
+    }
+    return $largest
+}

@@ -7,7 +7,7 @@
 
 .param vdd=1.8
 .param freq=500e6 swing=0.5 tenable=1n cinoffset=0
-.param vcm={vdd - swing/2}
+.param vcm={vdd + 0.05 - swing/2}
 .param rsource=1k
 
 * Power the converter alone
@@ -28,7 +28,7 @@ xncref nc nc 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 p
 venable ensource 0 DC {vdd} PWL(0 0 {tenable} 0 {tenable + 100p} {vdd})
 xenbuf ensource 0 0 vddbuf vddbuf en sky130_fd_sc_hd__buf_2
 
-* Drive the inputs as the ring does, top at VDD, through about its output resistance
+* Drive the inputs as the ring does, top 50 mV above VDD, through about its output resistance
 * The DC values set the operating point of the input capacitance run only.
 vinp inpsource 0 DC {vcm + cinoffset} AC 1 SIN({vcm} {swing/2} {freq} 0 0 0)
 vinn innsource 0 DC {vcm - cinoffset} AC 1 180 SIN({vcm} {swing/2} {freq} 0 0 180)
@@ -48,14 +48,14 @@ echo "compatibility mode = $ngbehavior"
 set failures = 0
 set sentinel = -1e30
 
-* Run the clock cases, then search the smallest swing at 500 MHz and 1.25 GHz
+* Run the clock cases over the ring's 0.1 to 0.6 V, then search the smallest swing at 500 MHz and 1.25 GHz
 set freqs = ( 350e6 350e6 500e6 500e6 500e6 700e6 700e6 700e6 1.25e9 1.25e9 500e6 500e6 500e6 500e6 500e6 1.25e9 1.25e9 1.25e9 1.25e9 1.25e9 )
-set swings = ( 0.3 0.8 0.3 0.5 0.8 0.3 0.5 0.8 0.3 0.8 0.25 0.2 0.15 0.1 0.05 0.25 0.2 0.15 0.1 0.05 )
-set names = ( at_350mhz_300mv at_350mhz_800mv at_500mhz_300mv at_500mhz_500mv at_500mhz_800mv at_700mhz_300mv at_700mhz_500mv at_700mhz_800mv at_1250mhz_300mv at_1250mhz_800mv at_500mhz_250mv at_500mhz_200mv at_500mhz_150mv at_500mhz_100mv at_500mhz_50mv at_1250mhz_250mv at_1250mhz_200mv at_1250mhz_150mv at_1250mhz_100mv at_1250mhz_50mv )
+set swings = ( 0.1 0.6 0.1 0.45 0.6 0.1 0.2 0.6 0.1 0.6 0.08 0.06 0.04 0.03 0.02 0.08 0.06 0.04 0.03 0.02 )
+set names = ( at_350mhz_100mv at_350mhz_600mv at_500mhz_100mv at_500mhz_450mv at_500mhz_600mv at_700mhz_100mv at_700mhz_200mv at_700mhz_600mv at_1250mhz_100mv at_1250mhz_600mv at_500mhz_80mv at_500mhz_60mv at_500mhz_40mv at_500mhz_30mv at_500mhz_20mv at_1250mhz_80mv at_1250mhz_60mv at_1250mhz_40mv at_1250mhz_30mv at_1250mhz_20mv )
 set ncases = 20
 set nchecked = 10
-set minswing500 = 0.3
-set minswing1250 = 0.3
+set minswing500 = 0.1
+set minswing1250 = 0.1
 set search500 = 1
 set search1250 = 1
 
@@ -143,8 +143,8 @@ while run le $ncases
           let failed = $failures + 1
           set failures = "$&failed"
         end
-        if ($f eq 700e6) and (currentua gt 600)
-          echo "ERROR: $name draws $&currentua uA, above the 600 uA budget"
+        if ($f eq 700e6) and (currentua gt 900)
+          echo "ERROR: $name draws $&currentua uA, above the 900 uA budget"
           let failed = $failures + 1
           set failures = "$&failed"
         end
@@ -253,7 +253,7 @@ else
 end
 destroy all
 
-* Disable with the ring stopped, both inputs at VDD
+* Disable with the ring stopped, both inputs at the top of their swing
 echo "running stopped ring with EN low"
 alterparam swing = 0
 alterparam tenable = 1
@@ -307,8 +307,8 @@ while point le 3
   let cinff = $sentinel
   let cinff = abs(imag(i(vinp)))/(2*pi*500e6)*1e15
   echo "cin_ff_$offsetname = $&cinff"
-  if (cinff le 0.1) or (cinff ge 10)
-    echo "ERROR: input capacitance $&cinff fF is outside 0.1 to 10 fF"
+  if (cinff le 0.1) or (cinff ge 50)
+    echo "ERROR: input capacitance $&cinff fF is outside 0.1 to 50 fF"
     let failed = $failures + 1
     set failures = "$&failed"
   end

@@ -8,6 +8,7 @@ module cavot_trim_tb;
     localparam int  DONE_TIMEOUT  = 100;
     localparam real PERIODS_MIN   = 62.0;
     localparam real PERIODS_MAX   = 63.0;
+    localparam int  EDGE_PHASES   = 8;
 
     logic       CLK_REF = 1'b0;
     logic       RST_N   = 1'b0;
@@ -35,6 +36,12 @@ module cavot_trim_tb;
     real  lost_mhz     = 0.0;
     int   edge_divisor = 8;
     logic stop_level   = 1'b1;
+
+    // ring phase controls
+    bit   vco_align         = 1'b0;
+    real  vco_delay_ns      = 0.0;
+    real  check_delay_ns    = 0.0;
+    bit   check_delay_armed = 1'b0;
 
     int  failures        = 0;
     int  unknown_outputs = 0;
@@ -74,16 +81,34 @@ module cavot_trim_tb;
     always #(REF_PERIOD_NS / 2.0) CLK_REF = ~CLK_REF;
 
     // behavioural VCO
+    // vco_align restarts VCO_CLK with a rising edge at the next CLK_REF rising edge, and
+    // vco_delay_ns stretches the next half period once. Both only delay edges, so the ring
+    // never gives a short pulse.
     initial
         forever begin
-            real frequency;
+            real frequency, stretch;
+            if (vco_align) begin
+                @(posedge CLK_REF);
+                vco_align = 1'b0;
+                VCO_CLK = 1'b1;
+            end
             frequency = output_mhz(TRIM);
+            stretch = vco_delay_ns;
+            vco_delay_ns = 0.0;
             if (frequency <= 0.0) begin
                 VCO_CLK = stop_level;
                 #1.0;
             end else begin
-                #(500.0 / frequency) VCO_CLK = ~VCO_CLK;
+                #(500.0 / frequency + stretch) VCO_CLK = ~VCO_CLK;
             end
+        end
+
+    // delay the ring in the settling period of the final check, which sets the phase of
+    // VCO/4 against that check's window
+    always @(negedge CLK_REF)
+        if (check_delay_armed && dut.busy && (dut.probe == 4'b0000) && (dut.phase == 4'd0)) begin
+            vco_delay_ns = check_delay_ns;
+            check_delay_armed = 1'b0;
         end
 
     // record DONE and the counts read by the search
@@ -192,6 +217,53 @@ module cavot_trim_tb;
                  (failures == failures_before) ? "pass" : "FAIL");
     endtask
 
+    // run one search at each of EDGE_PHASES ring phases and judge VALID
+    // Each search follows a reset and a restart of the ring, so that it does not depend on
+    // the cases before it. The phases then step through one VCO/4 period at the final check.
+    task automatic run_valid_edge(input string name, input real final_mhz,
+                                  input logic [3:0] final_code, input logic expected_valid);
+        real   start_time, periods, divided_ns;
+        bit    seen;
+        int    failures_before;
+        string counts, valids;
+
+        failures_before = failures;
+        counts = "";
+        valids = "";
+        set_vco(final_mhz / ((1.0 + 0.08) ** int'(final_code)), 0.08, 0.0, 8);
+        divided_ns = 4000.0 / final_mhz;
+        for (int phase = 0; phase < EDGE_PHASES; phase++) begin
+            // reset, restart the ring on CLK_REF and arm this phase's delay
+            @(negedge CLK_REF);
+            RST_N = 1'b0;
+            repeat (2) @(posedge CLK_REF);
+            #1.0;
+            RST_N = 1'b1;
+            vco_align = 1'b1;
+            repeat (4) @(posedge CLK_REF);
+            check_delay_ns = divided_ns * phase / EDGE_PHASES;
+            check_delay_armed = 1'b1;
+
+            pulse_start(start_time);
+            wait_done(start_time, seen, periods);
+            if (!seen) begin
+                fail($sformatf("phase %0d: DONE not seen within %0d periods", phase, DONE_TIMEOUT));
+            end else begin
+                if (TRIM !== final_code)
+                    fail($sformatf("phase %0d: trim %b, expected %b", phase, TRIM, final_code));
+                if (VALID !== expected_valid)
+                    fail($sformatf("phase %0d: valid %b with check count %0d, expected %b",
+                                   phase, VALID, dut.count_sample, expected_valid));
+            end
+            counts = {counts, $sformatf(" %0d", dut.count_sample)};
+            valids = {valids, $sformatf("%b", VALID)};
+        end
+
+        $display("case %s: %0.1f MHz at code %b, check counts%s, valid %s, %s",
+                 name, ring_mhz(final_code), final_code, counts, valids,
+                 (failures == failures_before) ? "pass" : "FAIL");
+    endtask
+
     initial begin
         int failures_before;
         real start_time, periods;
@@ -290,6 +362,19 @@ module cavot_trim_tb;
         $display("case reset_during_search: trim %b, done %b, valid %b, %s",
                  TRIM, DONE, VALID, (failures == failures_before) ? "pass" : "FAIL");
         run_search("after_reset", 4'b0101, 1'b1, -1);
+
+        // VALID at the edges of its window of 29 to 35 counts
+        // Slow rings end the search at 1111 and fast ones at 0000, so the final code's
+        // frequency is the one judged.
+        $display("valid window edges, %0d ring phases each", EDGE_PHASES);
+        run_valid_edge("valid_low_inside_445", 445.0, 4'b1111, 1'b1);
+        run_valid_edge("valid_low_outside_425", 425.0, 4'b1111, 1'b0);
+        run_valid_edge("valid_high_inside_555", 555.0, 4'b0000, 1'b1);
+        run_valid_edge("valid_high_outside_580", 580.0, 4'b0000, 1'b0);
+
+        // frequencies whose count cannot leave the window at any phase
+        run_valid_edge("valid_low_sure_455", 455.0, 4'b1111, 1'b1);
+        run_valid_edge("valid_high_sure_545", 545.0, 4'b0000, 1'b1);
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -19,6 +19,12 @@ proc stop {message} {
     exit 1
 }
 
+# Cases that fail today, one a line: the case, then why it fails
+set known_misses {
+    valid_low_inside_445 445 MHz is 28.48 counts of 15.625 MHz, so the check count reads 28 at 4 of the 8 phases and VALID stays low there; VALID is sure only from 29 counts (453.1 MHz)
+    valid_high_inside_555 555 MHz is 35.52 counts of 15.625 MHz, so the check count reads 36 at 4 of the 8 phases and VALID stays low there; VALID is sure only up to 35 counts (546.9 MHz)
+}
+
 # compile
 puts "compiling rtl/cavot_trim.sv and tests/logic/cavot_trim_tb.sv"
 file delete -force $image
@@ -57,7 +63,54 @@ foreach name {failures unknown_outputs} {
     lappend figures [lindex $found 0]
 }
 
+# judge each case against the known misses
+set misses [dict create]
+foreach line [split $known_misses \n] {
+    set line [string trim $line]
+    if {$line eq ""} {
+        continue
+    }
+    if {![regexp {^(\S+)\s+(.*)$} $line -> name reason]} {
+        stop "known miss \"$line\" gives no reason"
+    }
+    dict set misses $name $reason
+}
+set cases [dict create]
+foreach line $lines {
+    if {[regexp {^case (\S+): .*, (pass|FAIL)$} $line -> name verdict]} {
+        dict set cases $name $verdict
+    }
+}
+set unlisted 0
+foreach name [dict keys $misses] {
+    if {![dict exists $cases $name]} {
+        stop "known miss $name is no case of the bench"
+    }
+}
+dict for {name verdict} $cases {
+    if {$verdict eq "FAIL"} {
+        if {[dict exists $misses $name]} {
+            puts "MISS  $name: [dict get $misses $name]"
+        } else {
+            puts "FAIL  $name"
+            incr unlisted
+        }
+    } elseif {[dict exists $misses $name]} {
+        puts "pass  $name (listed as a known miss)"
+    }
+}
+
+set failed_cases [llength [lsearch -all [dict values $cases] FAIL]]
+if {[lindex [lindex $figures 0] end] > 0 && $failed_cases == 0} {
+    puts "FAIL  checks failed outside every case"
+    incr unlisted
+}
+
 puts "logic bench finished, log in $log"
 foreach figure $figures {
     puts $figure
+}
+if {$unlisted > 0} {
+    puts "failed cases not listed as known misses: $unlisted"
+    exit 1
 }

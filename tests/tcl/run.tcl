@@ -53,7 +53,9 @@ proc expect_error {kind script} {
 # Load the library, the tests and the known misses
 if {[catch {
     source [file join $root tcl measure.tcl]
+    source [file join $root tcl bench.tcl]
     source [file join $here test_measure.tcl]
+    source [file join $here test_jobs.tcl]
 } message]} {
     puts "cannot load the tests: $message"
     exit 1

@@ -459,6 +459,27 @@ test error_pct_both_sides {
     expect_near [measure::error_pct 500e6] 0.0 1e-12 "error at 500 MHz"
 }
 
+test visited_codes_paths {
+    # Code 1000 reads 33 or 34, so both bit-3 decisions follow
+    set table [code_table {10 12 14 16 18 20 22 24 33.5 36 38 40 42 44 46 48}]
+    expect_equal [measure::visited_codes $table] {4 6 7 8 9 10 12} "visited codes"
+    set table [code_table {20 21.5 23 24.5 26 27.5 29 30.5 32 33.5 35 36.5 38 39.5 41 42.5}]
+    expect_equal [measure::visited_codes $table] {8 9 10 12} "visited codes"
+    expect_error ARGUMENT {measure::visited_codes [lrepeat 15 500e6]}
+}
+
+test max_step_either_end {
+    # Largest step at the low end, then at the high end, so the worst is picked in both orders
+    set table [code_table {10 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27}]
+    expect_near [measure::max_step_pct $table] 30.0 1e-9 "largest step first"
+    set table [code_table {10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 32}]
+    expect_near [measure::max_step_pct $table] [expr {100.0 / 3.0}] 1e-9 "largest step last"
+    lset table 15 none
+    expect_near [measure::max_step_pct $table] 10.0 1e-9 "unknown code skipped"
+    expect_error UNKNOWN {measure::max_step_pct [concat 10e6 [lrepeat 15 none]]}
+    expect_error ARGUMENT {measure::max_step_pct [concat [lrepeat 15 500e6] garbled]}
+}
+
 test landing_bad_table {
     expect_error ARGUMENT {measure::landing_codes [lrepeat 15 500e6]}
     expect_error ARGUMENT {measure::visited_max [concat [lrepeat 15 500e6] fast]}

@@ -18,37 +18,35 @@ After that, VCONT belongs to the PLL loop.
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, junction areas on every device); nothing is drawn or extracted yet.
-Each names the run that made it, all on 2026-12-25.
+The ring is drawn (`layout/cavot_ring.tcl`) and every figure below comes from the whole circuit with the extracted ring (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads.
+All come from one `signoff run signoff/cavot.toml` on 2026-12-25 of the tree that was then committed, except that the code tables of the runs started after 18:47 used the 20 ps step of doc/failures.md ("Transient step of the code table") and the ss_cold tuning sweep still held VCONT 0.75 V for 45 ns, so that run printed no band or KVCO figure at ss_cold; the ss_cold figures in the table are read from the same run's sweep log.
 
-| row of the specification | limit | tt | run |
-|---|---|---|---|
-| trim error at VCONT 0.6 V (worst of the search and every landing code) | at most 8 % | 5.86 % (search lands on code 5, VALID high) | `signoff sim signoff/cavot.toml search --corner tt` |
-| search alone, after DONE | | 1.98 %, 509.9 MHz over 38 periods | same run |
-| untrimmed (code 1000) | reported | +14.3 % | same run |
-| band top, f at VCONT 0.2 V, worst landing code | at least 700 MHz | 753.9 MHz (codes 5 and 6) | `signoff sim signoff/cavot.toml tuning --corner tt` |
-| band bottom, f at VCONT 1.0 V | at most 350 MHz | 139.8 MHz | same run |
-| KVCO max/min over 350 to 700 MHz | at most 3.0 | 2.62 | same run |
-| supply current at 700 MHz | at most 5 mA | 2.12 mA | same run |
-| start-up at the band edges | at most 20 ns | 6.56 ns | same run |
-| output swing over VCONT 0.2 to 1.0 V | at least 90 % of VDD | 101.9 % | same run |
-| segment gate settling after a 50 mV VCONT step | at most 5 ns (own row) | 2.09 ns | same run |
-| stretch: KVCO max/min | at most 2.0 | 2.62, missed | same run |
-| stretch: upper frequency | at least 1 GHz | 753.9 MHz, missed | same run |
+| row of the specification | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| trim error at VCONT 0.6 V (worst of search and landing codes) | at most 8 % | 2.94 % | 11.1 %, missed | 12.5 %, missed | 0.97 % | 0.72 % |
+| code after the search, VALID | | 0111, 1 | 1111, 1 | 1111, 0 | 0001, 1 | 0011, 1 |
+| untrimmed, code 1000 | reported | +8.1 % | -40.0 % | -33.8 % | +61.5 % | +32.7 % |
+| largest step between codes (max_step_pct) | reported | 9.35 % | 7.70 % | 4.94 % | 13.05 % | 8.88 % |
+| band top, f at VCONT 0.2 V | at least 700 MHz | 685.3, missed | 804.2 | 660.4, missed | 607.4, missed | 597.6, missed |
+| band bottom, f at VCONT 1.0 V | at most 350 MHz | 297.2 | 191.4 | 230.6 | 326.3 | 388.8, missed |
+| KVCO max/min over 350 to 700 MHz | at most 3.0 | 1.70 | not printed | 1.38 | 2.29 | 1.50 |
+| start-up at the band edges | at most 20 ns | 7.52 ns | 9.56 ns | 12.54 ns | 5.14 ns | 6.85 ns |
+| output swing over VCONT 0.2 to 1.0 V | at least 90 % | 103.1 % | 105.1 % | 103.9 % | 102.4 % | 101.9 % |
+| OUT_I swing at every visited code (own row) | at least 90 % | 103.3 % | 105.3 % | 104.0 % | 102.5 % | 101.8 % |
+| segment gate settling (own row) | at most 5 ns | 0 ns | 4.84 ns | 3.48 ns | 0 ns | 0 ns |
+| supply current at 700 MHz | at most 5 mA | 3.57 mA | | | | |
+| quadrature, worst of 30 seeds | at most 4 deg | 4.10 deg, missed | | | | |
+| stretch: KVCO max/min | at most 2.0 | 1.70 | | | | |
+| stretch: upper frequency | at least 1 GHz | 685.3 MHz, missed | | | | |
 
-The search bench at every corner, from the `signoff run signoff/cavot.toml` of the clean-clone CI run of commit d500d98 (schematic), shows how far the first cut is from the specification there:
+A gate settling figure of 0 ns means that the enabled segment gate stays within 2 mV of the VCONT node through the whole step.
+The untrimmed spread at code 1000, ff_cold over ss_cold, is 807.5 / 299.8 MHz = 2.69, below the load device's own floor of 3.95.
+The ring alone, extracted, holds its stage-2 to stage-4 skew within 0.92 ps at every corner (`signoff run signoff/cavot_ring.toml`, ring_skew, at most 3 ps), and the drawn ring passes DRC and LVS.
+The quadrature sigma over the 30 seeds is 2.09 degrees from rising edges and 1.63 from falling edges, against the 1.25 of the stretch rows.
+Between the corners, an estimate from the code tables and not a simulation: a part between ss_hot and ff_hot whose code table lies between theirs lands within the same window as those two, but a part slower than ss_hot at code 15 (437 MHz) cannot reach 460 MHz, so every part slower than about 460/437 = 1.05 times ss_hot lands more than 8 % low, as both ss corners do.
 
-| corner | code after the search | VALID | f after DONE | error | untrimmed (code 1000) |
-|---|---|---|---|---|---|
-| tt | 0101 | 1 | 509.9 MHz | 5.86 % | +14.3 % |
-| ss_cold | 0000 | 0 | fewer than 20 periods | not measured | -73.0 % |
-| ss_hot | 1111 | 0 | 382.0 MHz | 23.6 % | -46.9 % |
-| ff_cold | 0000 | 0 | 724.4 MHz | 44.9 % | +102.9 % |
-| ff_hot | 0000 | 1 | 547.4 MHz | 9.49 % | +54.1 % |
-
-The untrimmed spread is far above the 2.8 the trim can cover, and at ss_cold every code runs in a slow relaxation mode at VCONT 0.6 V.
-The same run gave a quadrature error of 1.18 to 14.9 degrees over the 30 fixed-seed samples at tt, against 4 allowed.
-`signoff/pending` lists every row that is not met, with its best figure, and `doc/failures.md` the measurements behind them.
+`signoff/pending` lists every row that is not met, with its best figure and its attempts, and `doc/failures.md` the measurements behind them.
+A schematic column beside these figures was not run for the committed netlists: the ring was drawn while the cell was still changing, and the only schematic runs of the redesigned cell (`doc/failures.md`) used earlier converters or node capacitances.
 
 ## Use
 
@@ -59,7 +57,9 @@ make trim                 # typical corner
 make trim CORNER=ss_cold  # any corner of signoff/cavot.limits.toml
 ```
 
-VALID rises with DONE only when the check count at the final code lies within 29 to 35, which passes about 437 to 563 MHz.
+VALID rises with DONE only when the check count at the final code lies within 29 to 35, where one count is 15.625 MHz (VCO/4 over the 256 ns window).
+The count reads one of the two whole numbers around its true value, depending on the ring's phase against the window.
+As a result, VALID is high at every phase from 453.1 to 546.9 MHz, high or low depending on the phase from 437.5 to 453.1 MHz and from 546.9 to 562.5 MHz, and low below 437.5 MHz and above 562.5 MHz.
 It flags a failed search (a dead ring, or a part beyond either end of the code range), not the +-8 % that trim_accuracy holds.
 A dead ring reads as too fast (a count below 12), so its search ends at 0000 with VALID low.
 
@@ -72,13 +72,15 @@ make test
 It runs the tests of the measurement code, the search logic's testbench and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
 On this machine (8 cores) `.ci/run` took 26 min 32 s (163 CPU-minutes, user and system) in a clean-clone run of commit d500d98 with an empty HOME; it ended SIGNOFF OPEN, with exit 0.
-`make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner; it takes more than an hour on one core.
+`make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes), and writes the table to its run folder.
+`make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).
+`make layout` draws the ring with Magic into `build/layout`; `make all` and `make test` run it first, because the main configuration simulates the extracted ring.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
 Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list.
-It also needs ngspice 45 with its d_cosim code model, Icarus Verilog 13, tclsh 8.6 and the SKY130 kit under `$PDK_ROOT`.
+It also needs ngspice 45 with its d_cosim code model, Icarus Verilog 13, Magic 8.3, tclsh 8.6 and the SKY130 kit under `$PDK_ROOT`.
 `.ci/run` installs tclsh and make from Debian's packages where they are missing.
 
 ## Files
@@ -87,8 +89,9 @@ It also needs ngspice 45 with its d_cosim code model, Icarus Verilog 13, tclsh 8
 |---|---|
 | `spice/` | one subcircuit a file: cavot_delay_cell, cavot_ring, cavot_bias, cavot_d2s, cavot_trim_driver and the top cavot_vco |
 | `rtl/` | cavot_trim, the search logic, and its d_cosim wrapper |
-| `tcl/` | measure.tcl (waveform measurements) and bench.tcl (the decks the benches share) |
-| `benches/` | the search, tuning, quadrature and sweep benches |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `tcl/` | measure.tcl (waveform measurements), bench.tcl (the decks the benches share) and jobs.tcl (ngspice runs side by side) |
+| `benches/` | the search, tuning, quadrature and sweep benches, the ring's skew deck and the converter's offset deck |
+| `layout/` | cavot_ring.tcl, the Magic script that draws the ring, and the picture of it with its generator |
+| `signoff/` | the configurations (the whole circuit and the drawn ring), the locked limits and the pending list |
 | `tests/` | measurement tests, the logic testbench, block testbenches and planted faults |
-| `doc/` | the design review and the design failures |
+| `doc/` | the design review, the design failures and the plots with their generators |

@@ -2,6 +2,8 @@
 
 Each failure below was met while designing Cavot, with its cause and the fix that was taken.
 Figures name the run that showed them. "Ring run" means a transient of cavot_ring and cavot_bias alone with ideal segment-gate levels, outside CI.
+"Code run" means a transient of the whole cavot_vco on a scratch copy of the netlists, outside CI, with the trim pins held by DC sources and VCONT stepped through 0.2, 0.6 and 1.0 V for 30 ns each; frequency is read from the differential crossings of stage 2 over the last periods of each step, and the swing is the peak-to-peak of OUT2P.
+Code runs of the redesign used the converter of the first cut and, where stated, a plain capacitor in place of the node capacitance.
 
 ## Tail gate switch stopped short of NBIAS at ss_cold
 
@@ -52,13 +54,16 @@ The spread was measured before the trim was sized, as the plan asks, with the tu
 At VCONT 0.6 V code 1000 runs at 135 MHz at ss_cold, 571.5 MHz at tt, 770 MHz at ff_hot and 1014 MHz at ff_cold, a spread of 7.5 against the 2.8 that sixteen steps of at most 11.9% cover.
 At ss_cold the loads' overdrive at VCONT 0.6 V is about 0.35 V, so they leave triode before they carry the on-side current, and every code runs rail to rail at 118 to 248 MHz.
 At ff_hot codes 10 to 15 give no converter edges at all, because the ring swing falls below what the converter resolves.
-This is not fixed yet. Sizing alone cannot close it, because the swing the converter budget asks for is larger than the loads' overdrive at ss_cold; the rows it breaks stand in `signoff/pending`.
+The redesigned cell (below) brought the spread at code 1000 to 807.5 / 299.8 = 2.69 (search bench in `signoff run signoff/cavot.toml`, extracted ring).
 
 ## Quadrature error under mismatch
 
 Over 30 fixed seeds at tt, code 1000 and VCONT set to 500 MHz, the phase error was 1.18 to 14.9 degrees (quadrature bench, schematic).
 Rising and falling edges err in opposite directions, which is the signature of an offset against slow edges rather than of unequal stage delays.
-This is not fixed yet and stands in `signoff/pending`.
+The converter's own offset deck (benches/d2s_offset.sp, 30 fixed seeds at tt through a scratch configuration outside signoff/) put its input-referred sigma at 29.7 mV rising and 30.2 mV falling, the NMOS mirrors and the lvt PMOS loads and mirrors the largest parts.
+A standard-threshold preamp with res_high_po loads brought it to 19.4 and 19.1 mV, and the core at twice the current with longer and wider mirrors to 7.6 and 6.8 mV (the same deck).
+With that converter and the redesigned ring the phase error over the 30 seeds is 0.3 to 4.10 degrees, one sample above 4, with a sigma of 2.09 degrees from rising edges and 1.63 from falling edges (quadrature bench in `signoff run signoff/cavot.toml`, extracted ring).
+The 2.5 mV budget of each converter is not met, and the row stands in `signoff/pending`.
 
 ## d_cosim lost the logic in a folder with capitals
 
@@ -107,7 +112,7 @@ The base, the unit segment and the cross-coupled pair are not resized from these
 
 The code table holds each code for 60 ns, enough for 8 settled periods at 200 MHz after the 5 ns skip.
 At ss_cold and VCONT 0.6 V codes 0 to 14 run at 118 to 227 MHz with equal periods, but only 4 to 7 settled periods fall in their windows, so the search and tuning benches read them as having no steady clock; at ss_hot the same holds for codes 0 to 6, at 134 to 216 MHz (search bench, `signoff sim`), and the band, KVCO, start-up, swing and settling rows are not judged there (early measurement above).
-Not fixed yet: a longer hold at every code adds about a third to every code table in CI. The clock is steady; the rows that are not judged stand in `signoff/pending` with this reason.
+The hold was not lengthened. In the redesigned ring every code runs above 200 MHz at VCONT 0.6 V except code 0 at ss_cold, which is neither visited nor landed on there, so no row depends on it.
 
 ## Search ended on a too-small timestep at ss_hot
 
@@ -117,3 +122,46 @@ Gear was tried first: on the tt code table it agrees with the trapezoidal rule w
 But it made the ff_cold search deck 28 % slower (804 s against 627 s, by hand), and the clean-clone CI run of commit 9183c7e took 30 min 56 s.
 The logic's output delay in the search deck is now 100 ps, with the trapezoidal rule. Why 10 ps fails is not known: the runs show only that the deck fails with the 10 ps delay and the trapezoidal rule together, and runs through when either is changed.
 With it the whole ss_hot search ran to its end: code 1111, VALID low, 382.0 MHz after DONE over 28 periods, 23.6 % off (`signoff sim signoff/cavot.toml search --corner ss_hot`, schematic).
+
+## The trim lost a third of its reach to the segments' channel capacitance
+
+At tt the sixteen codes of the first cut spanned 372 to 671 MHz (1.80), where the loads' conductance spans 2.74.
+Reckoned from the netlist, the four segments of a load at L 1 um hold 10.5 um2 of gate, about 90 fF in triode, against a node of about 170 fF at code 0, so the node grew by half from code 0 to code 15 and 2.74 / 1.5 leaves 1.8.
+The loads are now 0.45 um fingers at L 0.35 um, 2.4 um2 of segment gate in all, and the channel of the segments adds under a tenth of the node.
+In the redesigned cell the codes at tt span 257 to 800 MHz with a node of varactors and 320 to 753 MHz with the MOS capacitor (tuning bench, `signoff sim`, schematic); what is left of the loss is the conductance floor, which acts as a fixed part of the base (see below).
+
+## A fixed tail met a load conductance spread of 25 in one code
+
+At ss_cold the load's conductance at VCONT 1.0 V is 6 uS a micron against 71 at 0.6 V and 152 at 0.2 V (operating point, Vsd 0.1 V, L 0.35 um), so with a fixed tail the swing of one code changes 25-fold over the span, and across codes and corners the cell meets both a gain below what four stages need and a swing far above the loads' overdrive.
+The redesign was reached in these steps, each a code run at the five corners unless stated:
+- Loads at L 0.35 um, no MIM, 200 fF plain node capacitor, tail 200 uA, first-cut floor: no clock at ff_cold code 1000 at 0.6 V (gain below 1.41), rail-to-rail relaxation at 1.0 V at every corner.
+- Tail 300 uA, input pair w 30 to 40 um, floor of half the tail: f(0.6 V) at code 1000 is 932.8 MHz at ff_cold and 337.0 MHz at ss_cold, a spread of 2.77, under the device floor of 3.95; relaxation remains at ss_cold near 1.0 V.
+- A low-threshold cross-coupled pair of 1, 2 and 4 um at L 0.35 um: no figure moved by more than 2 %, because the outputs sit within a few hundred millivolts of VDD and the pair stays off.
+- No floor, with a diode-connected low-threshold PMOS clamp on each output: the tuning curve turned back up near 1.0 V at ss_cold (201 MHz at 0.8 V, 388 MHz at 1.0 V, code 15), a jump that a PLL cannot use.
+- Floor and clamp together: smooth and monotonic at every corner and code, bottom of the swing at least 0.54 V above VSS at ss_cold 1.0 V; spread 2.81 at code 1000.
+The floor PMOS sits in triode near VDD, so it is a fixed conductance of about the base's, which keeps the swing at ss_cold bounded and costs tuning range at the fast corners (f(0.2 V) / f(0.6 V) of 1.17 to 1.26 at ff code 0).
+
+## Varactor node capacitance, tried twice and not kept
+
+With the varactor's gate on the output and its well at 1.2 V from an ideal source (code run, 12 devices w 5 um l 0.5 um a side), f(0.6 V) at code 1000 was 658.4 MHz at ff_cold and 592.9 MHz at ss_cold, a spread of 1.11, but the capacitance falls as the swing grows, and f(1.0 V) at ss_cold stayed at 398 to 412 MHz at every code, above the 350 MHz that band_bottom allows. It was dropped for that, before a well bias was built.
+With the gate on VDD and the well on the output, the capacitance grows with the drop below VDD, which steepens both ends of the tuning curve: f(0.2 V) / f(0.6 V) at code 1000 rose from 1.35 to 1.40 at tt and from 1.25 to 1.28 at ff_cold, and the spread fell from 2.67 to 2.45 (code runs with the redesigned converter and 79 fF of estimated wiring, 7 devices a side).
+It was not kept, for three reasons found once it was in the benches and the layout:
+- ngspice stopped the ss_cold code table and the tt enable step on "out of range for cosh" in the varactor model's charge expression while finding the operating point (tuning and search benches, `signoff sim`, schematic);
+- Magic's full rules flag every kit-drawn varactor under licon.16 ("All taps must be contacted"), a kit varactor with default parameters alone included, so the drawn ring cannot pass DRC;
+- the varactor wells added about 35 fF of junction capacitance to each ring node (114 fF of extracted wiring against 79 fF).
+The node capacitance is an NMOS capacitor in inversion (w 5 um l 2.5 um) with the drawn ring's wiring.
+
+## Transient step of the code table
+
+The code table's transients ran at a 10 ps step. On the redesigned circuit at tt (extracted ring, the tuning bench's code table by `signoff sim` on a copy with the step at 20 ps) every code's frequency moved by at most 0.05 % (703.95 to 703.60 MHz at code 15, 309.60 to 309.56 MHz at code 0), inside the 0.2 % a step may cost, so the code table now runs at 20 ps.
+The sweep, enable, quadrature and search transients keep 10 ps; no measurement of a longer step was made for them.
+
+## Planted circuit fault lost its reach once the ring was drawn
+
+The planted circuit fault was a patch to spice/cavot_ring.sp that fed stage 4 back uncrossed. Once the main configuration simulates the extracted ring, that patch changes only the schematic that LVS compares, not the netlist that the benches simulate, so it could no longer move function_typical.
+The planted circuit fault is now a patch to spice/cavot_vco.sp that connects the segment gate lines to the ring in reverse order (G3 to the one-unit segments), a bus drawn from the wrong end.
+
+## Search logic missed a START that rose during its reset
+
+Moving START from 200 to 60 ns, to begin the search sooner, left DONE low at ff_cold (search bench, `signoff sim`, extracted ring): the logic's START synchroniser is held at ones until its reset is released at the reference edge at 80 ns, so a START already high by then gives no rising edge.
+START now rises at 120 ns, after the first edge at which the synchroniser samples it low, and the search begins at 176 ns, 64 ns sooner than with START at 200 ns.
