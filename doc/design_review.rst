@@ -146,7 +146,7 @@ Review of the first cut
    * - 21
      - Two long jobs set CI's wall time.
      - medium
-     - The code table runs as two transients beside the d_cosim search, the tuning bench's sweeps and enable steps run side by side (at most three ngspice runs a job), and START rises at the first reference edge after reset. The code table's step was chosen by measurement (doc/failures.md).
+     - The code table runs as two transients beside the d_cosim search, the tuning bench's sweeps and enable steps run side by side (at most three ngspice runs a job), and START rises at the first reference edge after reset. The code table's step was chosen by measurement (doc/failures.md). Still over budget: the clean-clone run of commit 618131f took 51 min 32 s and 286 CPU-minutes, because each job runs up to three ngspice processes while signoff runs one job a core, and the planted circuit fault reruns the tt search.
      - ``.ci/run`` prints its wall time, and the README records it.
    * - 22
      - Block testbenches ran without the kit's compatibility mode, and benches typed the kit's path.

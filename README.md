@@ -19,7 +19,7 @@ After that, VCONT belongs to the PLL loop.
 ## Results
 
 The ring is drawn (`layout/cavot_ring.tcl`) and every figure below comes from the whole circuit with the extracted ring (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads.
-All come from one `signoff run signoff/cavot.toml` on 2026-12-25 of the tree that was then committed, except that the code tables of the runs started after 18:47 used the 20 ps step of doc/failures.md ("Transient step of the code table") and the ss_cold tuning sweep still held VCONT 0.75 V for 45 ns, so that run printed no band or KVCO figure at ss_cold; the ss_cold figures in the table are read from the same run's sweep log.
+All come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 618131f on 2026-12-25.
 
 | row of the specification | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -29,17 +29,17 @@ All come from one `signoff run signoff/cavot.toml` on 2026-12-25 of the tree tha
 | largest step between codes (max_step_pct) | reported | 9.35 % | 7.70 % | 4.94 % | 13.05 % | 8.88 % |
 | band top, f at VCONT 0.2 V | at least 700 MHz | 685.3, missed | 804.2 | 660.4, missed | 607.4, missed | 597.6, missed |
 | band bottom, f at VCONT 1.0 V | at most 350 MHz | 297.2 | 191.4 | 230.6 | 326.3 | 388.8, missed |
-| KVCO max/min over 350 to 700 MHz | at most 3.0 | 1.70 | not printed | 1.38 | 2.29 | 1.50 |
+| KVCO max/min over 350 to 700 MHz | at most 3.0 | 1.70 | 1.79 | 1.39 | 2.29 | 1.50 |
 | start-up at the band edges | at most 20 ns | 7.52 ns | 9.56 ns | 12.54 ns | 5.14 ns | 6.85 ns |
 | output swing over VCONT 0.2 to 1.0 V | at least 90 % | 103.1 % | 105.1 % | 103.9 % | 102.4 % | 101.9 % |
-| OUT_I swing at every visited code (own row) | at least 90 % | 103.3 % | 105.3 % | 104.0 % | 102.5 % | 101.8 % |
-| segment gate settling (own row) | at most 5 ns | 0 ns | 4.84 ns | 3.48 ns | 0 ns | 0 ns |
+| OUT_I swing at every visited code (own row) | at least 90 % | 102.5 % | 104.1 % | 103.3 % | 101.8 % | 101.3 % |
+| segment gate settling (own row) | at most 5 ns | 0.01 ns | 4.58 ns | 3.43 ns | 0.01 ns | 0.01 ns |
 | supply current at 700 MHz | at most 5 mA | 3.57 mA | | | | |
 | quadrature, worst of 30 seeds | at most 4 deg | 4.10 deg, missed | | | | |
 | stretch: KVCO max/min | at most 2.0 | 1.70 | | | | |
 | stretch: upper frequency | at least 1 GHz | 685.3 MHz, missed | | | | |
 
-A gate settling figure of 0 ns means that the enabled segment gate stays within 2 mV of the VCONT node through the whole step.
+A gate settling figure of 0.01 ns means that the enabled segment gate follows the VCONT node within 2 mV from the first time point of the step on.
 The untrimmed spread at code 1000, ff_cold over ss_cold, is 807.5 / 299.8 MHz = 2.69, below the load device's own floor of 3.95.
 The ring alone, extracted, holds its stage-2 to stage-4 skew within 0.92 ps at every corner (`signoff run signoff/cavot_ring.toml`, ring_skew, at most 3 ps), and the drawn ring passes DRC and LVS.
 The quadrature sigma over the 30 seeds is 2.09 degrees from rising edges and 1.63 from falling edges, against the 1.25 of the stretch rows.
@@ -71,7 +71,7 @@ make test
 
 It runs the tests of the measurement code, the search logic's testbench and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
-On this machine (8 cores) `.ci/run` took 26 min 32 s (163 CPU-minutes, user and system) in a clean-clone run of commit d500d98 with an empty HOME; it ended SIGNOFF OPEN, with exit 0.
+On this machine (8 cores) `.ci/run` took 51 min 32 s (286 CPU-minutes, user and system) in a clean-clone run of commit 618131f with an empty HOME; it ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0. That is over the 30 minutes and 180 CPU-minutes that CI aims at; the planted circuit fault alone reruns the tt search for 14.5 minutes after the spec rows.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes), and writes the table to its run folder.
 `make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).
 `make layout` draws the ring with Magic into `build/layout`; `make all` and `make test` run it first, because the main configuration simulates the extracted ring.
