@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test blocks signoff-run trim sweep layout clean
 
-all: build/cavot_trim_cosim.vvp layout
+all: build/cavot_trim_cosim.vvp build/layout/cavot_ring.mag
 
 # search logic for d_cosim
 build/cavot_trim_cosim.vvp: rtl/cavot_trim.sv rtl/cavot_trim_cosim.sv
@@ -17,9 +17,13 @@ build/cavot_trim_cosim.vvp: rtl/cavot_trim.sv rtl/cavot_trim_cosim.sv
 
 # drawn ring, .mag and GDS in build/layout
 # The folder is emptied first, so that no generated device cell of an earlier run is kept.
+DRAW_RING = rm -rf build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cavot_ring.tcl
+build/layout/cavot_ring.mag: layout/cavot_ring.tcl
+	$(DRAW_RING)
+
+# redraw the ring whatever its age, as the planted layout fault needs
 layout:
-	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cavot_ring.tcl
+	$(DRAW_RING)
 
 # block testbenches at tt, each in its own folder with the kit's spinit
 blocks:

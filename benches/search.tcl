@@ -44,27 +44,44 @@ XTB1 TL1 0 0 VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
 XTB2 TL2 0 0 VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
 XTB3 TL3 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
 "
+# A 20 ps step moved the frequency after DONE by 0.025 % and the untrimmed one by 0.03 %
+# against 10 ps (tt, extracted ring), with the same code, inside the 0.2 % a step may cost.
 set control "save v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)
-tran 10p [format %.6gn [expr {$stop * 1e9}]]
+tran 20p [format %.6gn [expr {$stop * 1e9}]]
 wrdata search.txt v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)"
 set search [list search [bench::deck "Cavot search at VCONT 0.6 V" $body $control] search.txt]
 
 # Every code at 0.6 V beside the search, three transients side by side
-# A search over a dead ring ends on a too-small timestep at the first code edge, which also
-# stops the code table; the code table is then run alone to tell a dead ring from a fault
-# of the bench.
-if {[catch {bench::run_many [concat [bench::code_jobs 0.6] [list $search]] 3} tables]} {
+# A ring with no OUT_I edge at any code gives no clock whatever code the search sets, so the
+# search is stopped as soon as the code table shows that. A search over a dead ring can also end
+# on a too-small timestep at the first code edge, which stops the code table with it; the code
+# table is then run alone to tell a dead ring from a fault of the bench.
+proc dead_ring {tables} {
+    if {![dict exists $tables codes0] || ![dict exists $tables codes1]} {
+        return 0
+    }
+    return [expr {[bench::code_edge_count [list [dict get $tables codes0] [dict get $tables codes1]]] == 0}]
+}
+
+proc no_clock {table reason} {
+    bench::print_codes [dict get $table frequencies]
+    bench::say "OUT_I has no rising edge at any code at VCONT 0.6 V: no clock ($reason)"
+    puts "periods = 0"
+    bench::figure error_pct 100
+    exit 0
+}
+
+if {[catch {bench::run_many [concat [bench::code_jobs 0.6] [list $search]] 3 dead_ring} tables]} {
     set failure $tables
     set table [bench::code_result [bench::run_many [bench::code_jobs 0.6] 2]]
-    bench::print_codes [dict get $table frequencies]
     if {[tcl::mathop::+ {*}[dict get $table edges]] == 0} {
-        # Whatever code the search sets, such a part gives no clock, which is 100 % off
-        bench::say "OUT_I has no rising edge at any code at VCONT 0.6 V: no clock ($failure)"
-        puts "periods = 0"
-        bench::figure error_pct 100
-        exit 0
+        no_clock $table $failure
     }
+    bench::print_codes [dict get $table frequencies]
     error $failure
+}
+if {[lindex $tables 2] eq ""} {
+    no_clock [bench::code_result [lrange $tables 0 1]] "search stopped"
 }
 set table [bench::code_result [lrange $tables 0 1]]
 set frequencies [dict get $table frequencies]

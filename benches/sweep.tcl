@@ -38,18 +38,18 @@ if {[info exists env(JOBS)] && $env(JOBS) ne ""} {
 } elseif {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} jobs]} {
     stop "nproc failed ($jobs); set JOBS"
 }
-set jobs [expr {min($jobs, [llength $codes])}]
+set jobs [expr {min($jobs, 2 * [llength $codes])}]
 
 # Run every code's sweep side by side
 bench::say "sweeping codes [join $codes { }], at most $jobs ngspice runs at once"
-set tables [bench::run_many [lmap code $codes {bench::sweep_job $code}] $jobs]
+set tables [bench::run_many [concat {*}[lmap code $codes {bench::sweep_jobs $code}]] $jobs]
 
 # Measure each sweep, dropping its table once read
 set rows {}
 foreach code $codes {
-    set tables [lassign $tables data]
+    set tables [lassign $tables lower upper]
     set previous {}
-    foreach {vcont f swing} [dict get [bench::sweep_result $code $data] points] {
+    foreach {vcont f swing} [dict get [bench::sweep_result $code [list $lower $upper]] points] {
         if {$f eq ""} {
             lappend rows [list $code $vcont "" ""]
             set previous {}
@@ -63,7 +63,7 @@ foreach code $codes {
         lappend rows [list $code $vcont [expr {$f / 1e6}] $kvco]
         set previous [list $vcont $f]
     }
-    unset data
+    unset lower upper
 }
 
 # Print the table

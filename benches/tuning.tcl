@@ -55,19 +55,19 @@ if {[llength $sweeps] == 0} {
     bench::say "sweeping code $nearest for the record; it is not judged"
 }
 
-set worst [dict create f_top inf f_bottom 0 kvco 0 swing inf start 0 settle ""]
+set worst [dict create f_top inf f_bottom 0 kvco 0 swing inf start 0]
 set all_measured $complete
 set start_failed 0
-# Sweep 0.2 to 1.0 V, the codes side by side
-set tables [bench::run_many [lmap code $sweeps {bench::sweep_job $code}] 3]
+
+# Sweep 0.2 to 1.0 V, each code in two halves, beside the segment gates' steps
+set tables [bench::run_many [concat [list [bench::gate_job]] {*}[lmap code $sweeps {bench::sweep_jobs $code}]] 3]
+set tables [lassign $tables gates]
+bench::figure gate_settle_ns [expr {[bench::gate_settle $gates] * 1e9}]
+unset gates
 set starts {}
-foreach code $sweeps data $tables {
-    set result [bench::sweep_result $code $data]
-    set settle [dict get $result gate_settle]
-    if {$settle ne ""} {
-        set before [dict get $worst settle]
-        dict set worst settle [expr {$before eq "" ? $settle : max($before, $settle)}]
-    }
+foreach code $sweeps {
+    set tables [lassign $tables lower upper]
+    set result [bench::sweep_result $code [list $lower $upper]]
     set sweep {}
     foreach {vcont f swing} [dict get $result points] {
         dict set worst swing [expr {min([dict get $worst swing], $swing)}]
@@ -165,8 +165,3 @@ if {!$start_failed} {
     bench::figure t_start_ns [expr {[dict get $worst start] * 1e9}]
 }
 bench::figure min_swing_pct [dict get $worst swing]
-if {[dict get $worst settle] eq ""} {
-    bench::say "no landing code enables a segment, so no segment gate is timed"
-} else {
-    bench::figure gate_settle_ns [expr {[dict get $worst settle] * 1e9}]
-}

@@ -27,8 +27,8 @@ set sizes {
     XL1N   pfet_01v8_lvt  0.9   0.35  2
     XL2N   pfet_01v8_lvt  1.8   0.35  4
     XL3N   pfet_01v8_lvt  3.6   0.35  8
-    XCAPP  nfet_01v8      5     2.5   2
-    XCAPN  nfet_01v8      5     2.5   2
+    XCAPP  nfet_01v8      5     1.8   2
+    XCAPN  nfet_01v8      5     1.8   2
     XSTART nfet_01v8      0.42  0.15  1
     XDUM   nfet_01v8      0.42  0.15  1
     XENBP  pfet_01v8      0.84  0.15  1

@@ -24,10 +24,10 @@ xloadap VDD AN VSS sky130_fd_pr__res_high_po w=1.41 l=9.5 $ about 2.5 kOhm, 0.5 
 xloadan VDD AP VSS sky130_fd_pr__res_high_po w=1.41 l=9.5
 
 * Sink the core tail
-* The core runs on two bias units with wide devices, because its mirrors set slewing edges, so their mismatch reaches the input almost undivided by the preamp.
+* The core runs on four bias units, because its mirrors set slewing edges, so their mismatch reaches the input almost undivided by the preamp; twice the current cut the offset sigma from 7.6 to 5.2 mV, where longer or wider mirrors only slowed the edges.
 * The tail has three times the units' area, because its current moves both edges together and so reaches the I-to-Q skew unattenuated. Its W/L is below the units', which the longer channel would otherwise turn into 240 uA.
-xtail CASC NB VSS VSS sky130_fd_pr__nfet_01v8 w=13.2 l=1 nf=4 ad=1.914 as=2.871 pd=14.36 ps=21.54 $ two bias units, 200 uA
-xcasc TAIL NCLOCAL CASC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ the units' cascode
+xtail CASC NB VSS VSS sky130_fd_pr__nfet_01v8 w=26.4 l=1 nf=8 ad=3.828 as=4.785 pd=28.72 ps=35.9 $ four bias units, 400 uA
+xcasc TAIL NCLOCAL CASC VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ the units' cascode
 
 * Steer it with the preamp outputs
 * The pair is low threshold because the preamp outputs sit near 1.1 V on their low side at 1.62 V, which leaves the tail too little room with standard devices.
@@ -35,15 +35,15 @@ xinp DRAINP AP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1
 xinn DRAINN AN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches xinp
 
 * Load the pair with diodes
-xloadp DRAINP DRAINP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ low threshold holds the drain above 0.6 V at ss and -40 C
-xloadn DRAINN DRAINN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches xloadp
+xloadp DRAINP DRAINP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ low threshold holds the drain above 0.6 V at ss and -40 C; 9 um for the doubled current
+xloadn DRAINN DRAINN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ matches xloadp
 
 * Mirror both drains into two rail-to-rail nodes
 * Each node has one fast edge (PMOS mirror) and one slow edge (PMOS then NMOS mirror), in opposite order, so the two branches together give equal rising and falling delays.
-xupp AMPP DRAINP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1:1 with the load
-xfeedp SINKP DRAINP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1:1 with the load
-xupn AMPN DRAINN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1:1 with the load
-xfeedn SINKN DRAINN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1:1 with the load
+xupp AMPP DRAINP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ 1:1 with the load
+xfeedp SINKP DRAINP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ 1:1 with the load
+xupn AMPN DRAINN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ 1:1 with the load
+xfeedn SINKN DRAINN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ 1:1 with the load
 
 * The NMOS mirrors are long, because at 0.15 um their mismatch was the largest share of the offset.
 xsinkp SINKP SINKP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

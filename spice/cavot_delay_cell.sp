@@ -62,7 +62,7 @@ XL3N OUTN G3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35 nf=8 ad=0.522 as=0
 * A MOS capacitor in inversion over the whole swing, not MIM, whose capacitance corner (high at
 * ss, low at ff) would multiply into the spread. With the converter input and about 80 fF of
 * wiring it makes up the node.
-XCAPP VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCAPN VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCAPP VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1.8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ at 2.5 um code 15 stayed below 460 MHz at ss
+XCAPN VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1.8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XCAPP
 
 .ends cavot_delay_cell

@@ -114,6 +114,8 @@ proc bench::deck {title body control} {
 .include $cells
 
 $body
+* KLU gave the same waveforms within 7 uV in a sixth less time than the default solver.
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -142,21 +144,18 @@ proc bench::run {name text data} {
     if {$failed} {
         error "bench: ngspice failed on $name ($message); see $log"
     }
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|failed!|unable to open|mismatched xspice} $line]} {
-            error "bench: $name: $line; see $log"
-        }
+    set line [jobs::ErrorLine $log]
+    if {$line ne ""} {
+        error "bench: $name: $line; see $log"
     }
     return [measure::read_wrdata [file join $folder $data]]
 }
 
 # Run decks side by side, at most max ngspice processes at once
 # Each job is {name text data}, as bench::run takes them; the tables come back in that order.
-proc bench::run_many {jobs max} {
-    return [jobs::run_decks $jobs $max]
+# enough, if given, may stop the rest early (see jobs::run_decks).
+proc bench::run_many {jobs max {enough {}}} {
+    return [jobs::run_decks $jobs $max $enough]
 }
 
 # Frequency of every code at one control voltage
@@ -234,6 +233,18 @@ proc bench::code_result {tables} {
     return [dict create frequencies $frequencies edges $edges swings $swings]
 }
 
+# OUT_I rising edges over both halves of the code table
+proc bench::code_edge_count {tables} {
+    set vdd [vdd]
+    set count 0
+    foreach data $tables {
+        set time [measure::column $data time]
+        set out [measure::column $data v(out_i)]
+        incr count [llength [measure::crossings $time $out [expr {$vdd / 2.0}] rise]]
+    }
+    return $count
+}
+
 # Log the code table
 proc bench::print_codes {frequencies} {
     for {set code 0} {$code < 16} {incr code} {
@@ -267,15 +278,15 @@ proc bench::Slice {time values from to} {
     return [list [lrange $time $first $last] [lrange $values $first $last]]
 }
 
-# VCONT from 0.2 to 1.0 V in 50 mV steps, one transient
+# VCONT from 0.2 to 1.0 V in 50 mV steps, as two transients side by side
 # Returns a dict: points (VCONT f swing, f empty where no clock settled) and gate_settle,
 # empty at code 0000, which enables no segment
 proc bench::sweep {code} {
-    return [sweep_result $code [run {*}[sweep_job $code]]]
+    return [sweep_result $code [run_many [sweep_jobs $code] 2]]
 }
 
 # Sweep points and the time each is held
-# Points from 0.75 V up get more time, for 8 settled periods down to 85 MHz
+# Points from 0.75 V up get more time, for 8 settled periods down to 150 MHz
 # At ss_cold the ring runs near 250 MHz at 0.75 V, where 45 ns held only 6 settled periods.
 proc bench::sweep_steps {} {
     set points {}
@@ -283,72 +294,110 @@ proc bench::sweep_steps {} {
     for {set step 0} {$step <= 16} {incr step} {
         set vcont [expr {0.2 + 0.05 * $step}]
         lappend points [format %.2f $vcont]
-        lappend holds [expr {$vcont < 0.725 ? 45e-9 : 110e-9}]
+        lappend holds [expr {$vcont < 0.725 ? 45e-9 : 75e-9}]
     }
     return [list $points $holds]
 }
 
-# Highest enabled segment gate, empty at code 0000
-proc bench::sweep_gate {code} {
-    foreach bit {3 2 1 0} {
-        if {($code >> $bit) & 1} {
-            return G$bit
-        }
-    }
-    return ""
+# The two halves of the sweep, 0.2 to 0.7 V and 0.75 to 1.0 V, each {levels holds lead}
+# The upper half starts with 30 ns at 0.7 V that is not reported (lead 1), so that the ring has
+# started before 0.75 V and the step from 0.7 V is timed as in one transient.
+proc bench::sweep_halves {} {
+    lassign [sweep_steps] points holds
+    return [list [list [lrange $points 0 10] [lrange $holds 0 10] 0] \
+        [list [concat 0.70 [lrange $points 11 end]] [concat 30e-9 [lrange $holds 11 end]] 1]]
 }
 
-# One code's sweep as a job {name text data}, for bench::run or bench::run_many
-proc bench::sweep_job {code} {
+# One code's sweep as two jobs {name text data}, for bench::run_many
+proc bench::sweep_jobs {code} {
     set vdd [vdd]
-    lassign [sweep_steps] points holds
-    set stop [tcl::mathop::+ {*}$holds]
-
-    # Probe the highest enabled segment gate
-    set on [sweep_gate $code]
-    set probe [expr {$on eq "" ? "" : " v(XDUT.$on)"}]
-    set body [fixture [steps $points $holds] "PWL(0 0 1n 0 1.1n $vdd)" [trim_sources $code]]
-    set control "save v(OUT_I) v(OUT_Q) v(VCONT)$probe
+    set jobs {}
+    foreach half [sweep_halves] part {a b} {
+        lassign $half levels holds
+        set stop [tcl::mathop::+ {*}$holds]
+        set body [fixture [steps $levels $holds] "PWL(0 0 1n 0 1.1n $vdd)" [trim_sources $code]]
+        set control "save v(OUT_I) v(OUT_Q)
 tran 10p [format %.6gn [expr {$stop * 1e9}]]
-wrdata sweep$code.txt v(OUT_I) v(OUT_Q) v(VCONT)$probe"
-    return [list sweep$code [deck "Cavot VCONT sweep, code $code" $body $control] sweep$code.txt]
+wrdata sweep$code$part.txt v(OUT_I) v(OUT_Q)"
+        lappend jobs [list sweep$code$part [deck "Cavot VCONT sweep, code $code, [lindex $levels 0] to [lindex $levels end] V" $body $control] sweep$code$part.txt]
+    }
+    return $jobs
 }
 
-# Read one code's sweep from the table its job wrote, as bench::sweep returns it
-proc bench::sweep_result {code data} {
+# Read one code's sweep from the two tables its jobs wrote, as bench::sweep returns it
+proc bench::sweep_result {code tables} {
     set vdd [vdd]
-    lassign [sweep_steps] points holds
-    set on [sweep_gate $code]
-    set time [measure::column $data time]
-    set out_i [measure::column $data v(out_i)]
-    set out_q [measure::column $data v(out_q)]
-    set control_node [measure::column $data v(vcont)]
-    if {$on ne ""} {
-        set gate [measure::column $data v(xdut.[string tolower $on])]
-    }
-
     set result {}
-    set worst_settle [expr {$on eq "" ? "" : 0.0}]
-    set index 0
-    set to 0.0
-    foreach vcont $points hold $holds {
-        set from $to
-        set to [expr {$from + $hold}]
-        lassign [Slice $time $out_i $from $to] t_i w_i
-        lassign [Slice $time $out_q $from $to] t_q w_q
-        if {[catch {dict get [measure::frequency_window $time $out_i $vdd $from $to] frequency} f]} {
-            # A stopped clock keeps only what is left of its swing
-            say "code $code, VCONT $vcont: no settled clock ($f)"
-            set f ""
-            set swing [expr {([tcl::mathfunc::max {*}$w_i] - [tcl::mathfunc::min {*}$w_i]) / $vdd * 100.0}]
-        } else {
-            set swing [measure::min_swing_pct $t_i $w_i $w_q $vdd]
-            say "code $code, VCONT $vcont: [format %.2f [expr {$f / 1e6}]] MHz, swing [format %.1f $swing] %"
-        }
-        lappend result $vcont $f $swing
+    foreach half [sweep_halves] data $tables {
+        lassign $half levels holds lead
+        set time [measure::column $data time]
+        set out_i [measure::column $data v(out_i)]
+        set out_q [measure::column $data v(out_q)]
+        set to 0.0
+        foreach vcont $levels hold $holds index [lsearch -all $levels *] {
+            set from $to
+            set to [expr {$from + $hold}]
+            if {$lead && $index == 0} {
+                continue
+            }
 
-        # Time for the segment gate to follow this step
-        if {$on ne "" && $index > 0} {
+            lassign [Slice $time $out_i $from $to] t_i w_i
+            if {[catch {dict get [measure::frequency_window $time $out_i $vdd $from $to] frequency} f]} {
+                # A stopped clock keeps only what is left of its swing
+                say "code $code, VCONT $vcont: no settled clock ($f)"
+                set f ""
+                set swing [expr {([tcl::mathfunc::max {*}$w_i] - [tcl::mathfunc::min {*}$w_i]) / $vdd * 100.0}]
+            } else {
+                lassign [Slice $time $out_q $from $to] t_q w_q
+                set swing [measure::min_swing_pct $t_i $w_i $w_q $vdd]
+                say "code $code, VCONT $vcont: [format %.2f [expr {$f / 1e6}]] MHz, swing [format %.1f $swing] %"
+            }
+            lappend result $vcont $f $swing
+        }
+    }
+    return [dict create points $result]
+}
+
+# VCONT steps of 50 mV from 0.2 to 1.0 V at code 1111, for the segment gates
+# Each gate line has its own driver and load, so with every segment enabled each gate lags
+# VCONT as it does at any code that enables it. The first level also holds the start-up.
+proc bench::gate_steps {} {
+    set levels {}
+    set holds {}
+    for {set step 0} {$step <= 16} {incr step} {
+        lappend levels [format %.2f [expr {0.2 + 0.05 * $step}]]
+        lappend holds [expr {$step == 0 ? 20e-9 : 10e-9}]
+    }
+    return [list $levels $holds]
+}
+
+proc bench::gate_job {} {
+    set vdd [vdd]
+    lassign [gate_steps] levels holds
+    set stop [tcl::mathop::+ {*}$holds]
+    set body [fixture [steps $levels $holds] "PWL(0 0 1n 0 1.1n $vdd)" [trim_sources 15]]
+    set control "save v(VCONT) v(XDUT.G0) v(XDUT.G1) v(XDUT.G2) v(XDUT.G3)
+tran 10p [format %.6gn [expr {$stop * 1e9}]]
+wrdata gates.txt v(VCONT) v(XDUT.G0) v(XDUT.G1) v(XDUT.G2) v(XDUT.G3)"
+    return [list gates [deck "Cavot segment gates, VCONT steps at code 1111" $body $control] gates.txt]
+}
+
+# Longest time, over every gate and step, for a gate to come within 2 mV of VCONT and stay
+# A gate still outside at the end of its step counts the whole step.
+proc bench::gate_settle {data} {
+    lassign [gate_steps] levels holds
+    set time [measure::column $data time]
+    set control_node [measure::column $data v(vcont)]
+    set worst 0.0
+    foreach bit {0 1 2 3} {
+        set gate [measure::column $data v(xdut.g$bit)]
+        set to 0.0
+        foreach hold $holds index [lsearch -all $levels *] {
+            set from $to
+            set to [expr {$from + $hold}]
+            if {$index == 0} {
+                continue
+            }
             set settled $to
             foreach t [lreverse $time] g [lreverse $gate] c [lreverse $control_node] {
                 if {$t > $to} {
@@ -359,9 +408,8 @@ proc bench::sweep_result {code data} {
                 }
                 set settled $t
             }
-            set worst_settle [expr {max($worst_settle, $settled - $from)}]
+            set worst [expr {max($worst, $settled - $from)}]
         }
-        incr index
     }
-    return [dict create points $result gate_settle $worst_settle]
+    return $worst
 }

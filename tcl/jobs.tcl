@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide cavot::jobs 1.0
 
 namespace eval jobs {
-    # Log lines that void a run, the same as in bench::run
+    # Log lines that void a run
     variable error_pattern {^\s*error|simulation interrupted|timestep too small|failed!|unable to open|mismatched xspice}
 
     # Most processes that the last call had running at once
@@ -16,7 +16,10 @@ namespace eval jobs {
 
 # Run decks in the bench folder, at most max ngspice processes at once
 # Each job is {name deck_text data_file}. Returns the wrdata tables in the order of the jobs.
-proc jobs::run_decks {jobs max} {
+# After each job that finishes, the command prefix enough (if given) is called with a dict of
+# the finished jobs' names and tables; when it returns true the other jobs are stopped, and
+# each job that did not finish gives an empty table.
+proc jobs::run_decks {jobs max {enough {}}} {
     variable calls
     variable peak
 
@@ -58,7 +61,8 @@ proc jobs::run_decks {jobs max} {
     set call [namespace current]::call[incr calls]
     upvar #0 $call state
     array set state [list folder $folder waiting $names running {} done 0 failures {} \
-        total [llength $names] max $max peak 0]
+        total [llength $names] max $max peak 0 enough $enough finished {} files $files \
+        names $names]
 
     # Start jobs, then wait for exits on the event loop
     Fill $call
@@ -70,6 +74,7 @@ proc jobs::run_decks {jobs max} {
     }
     set peak $state(peak)
     set failures $state(failures)
+    set finished $state(finished)
     unset state
     if {[llength $failures] > 0} {
         error "jobs: [join $failures {; }]"
@@ -79,6 +84,10 @@ proc jobs::run_decks {jobs max} {
     set tables {}
     foreach job $jobs {
         lassign $job name text data
+        if {![dict exists $finished $name]} {
+            lappend tables {}
+            continue
+        }
         if {[catch {measure::read_wrdata [file join $folder $data]} table options]} {
             return -code error -errorcode [dict get $options -errorcode] \
                 "jobs: $name: $table; see [file join $folder $name.log]"
@@ -153,6 +162,7 @@ proc jobs::Read {call name channel log} {
         lappend state(failures) "$name: $line; see $path"
     } else {
         bench::say "$name finished"
+        Judge $call $name
     }
 
     # Stop the others after the first failure, because the call fails anyway
@@ -161,6 +171,34 @@ proc jobs::Read {call name channel log} {
         Stop $call
     }
     incr state(done)
+}
+
+# Record a finished job, and stop the rest once the caller has enough
+proc jobs::Judge {call name} {
+    upvar #0 $call state
+    dict set state(finished) $name {}
+    if {[llength $state(enough)] == 0} {
+        return
+    }
+
+    # Read the finished jobs' tables for the caller
+    set tables {}
+    foreach finished [dict keys $state(finished)] {
+        set data [lindex $state(files) [lsearch -exact $state(names) $finished]]
+        if {[catch {measure::read_wrdata [file join $state(folder) $data]} table]} {
+            lappend state(failures) "$finished: $table"
+            return
+        }
+        dict set tables $finished $table
+    }
+    if {[catch {uplevel #0 [list {*}$state(enough) $tables]} verdict]} {
+        lappend state(failures) "the check after $name failed: $verdict"
+    } elseif {![string is boolean -strict $verdict]} {
+        lappend state(failures) "the check after $name gave \"$verdict\", not true or false"
+    } elseif {$verdict} {
+        bench::say "enough after $name; stopping the other jobs"
+        Stop $call
+    }
 }
 
 # The first log line that voids a run, or nothing

@@ -143,8 +143,10 @@ while run le $ncases
           let failed = $failures + 1
           set failures = "$&failed"
         end
-        if ($f eq 700e6) and (currentua gt 900)
-          echo "ERROR: $name draws $&currentua uA, above the 900 uA budget"
+        * Two converters at 1.4 mA beside the 1.9 mA of the ring, bias and driver keep the macro
+        * under its 5 mA at 700 MHz; the core's doubled current buys matching.
+        if ($f eq 700e6) and (currentua gt 1400)
+          echo "ERROR: $name draws $&currentua uA, above the 1400 uA budget"
           let failed = $failures + 1
           set failures = "$&failed"
         end

@@ -120,16 +120,21 @@ test jobs_one_at_a_time {
     }
 }
 
-test jobs_error_line_fails {
-    in_run_folder error_line {
-        # ngspice exits 0 here, so only the log's error line can fail the job
-        set circuit "V1 IN 0 1
+# Divider whose control lines read a vector that does not exist, as a job
+# ngspice exits 0 on it, so only the log's error line can fail the run.
+proc broken_job {name} {
+    set circuit "V1 IN 0 1
 R1 IN OUT 1k
 R2 OUT 0 1k"
-        set control "tran 1n 10n
+    set control "tran 1n 10n
 let broken = v(nosuch)
-wrdata broken.txt v(OUT)"
-        set broken [list broken [small_deck "Divider with a bad vector" $circuit $control] broken.txt]
+wrdata $name.txt v(OUT)"
+    return [list $name [small_deck "Divider with a bad vector" $circuit $control] $name.txt]
+}
+
+test jobs_error_line_fails {
+    in_run_folder error_line {
+        set broken [broken_job broken]
         expect_failure {broken: Error: .*see .*broken\.log} {
             bench::run_many [list [divider_job fine 1k] $broken] 2
         }
@@ -172,9 +177,86 @@ test jobs_bad_arguments_fail {
     }
 }
 
-test jobs_same_errors_as_bench_run {
-    # The runner keeps its own copy of the error pattern, so check it against bench::run
-    if {[string first $jobs::error_pattern [info body bench::run]] < 0} {
-        error "bench::run no longer uses the pattern of jobs::error_pattern"
+test jobs_bench_run_reads_error_lines {
+    in_run_folder bench_run {
+        expect_failure {bench: single: Error: .*see .*single\.log} {
+            bench::run {*}[broken_job single]
+        }
     }
+}
+
+# RC whose transient runs at a 1 ps step for 20 us, far longer than a divider
+proc long_job {name} {
+    set circuit "V1 IN 0 PWL(0 0 1n 1)
+R1 IN OUT 1k
+C1 OUT 0 1n"
+    set control "tran 1p 20u 0 1p
+wrdata $name.txt v(OUT)"
+    return [list $name [small_deck "RC charge at a 1 ps step" $circuit $control] $name.txt]
+}
+
+test jobs_enough_stops_the_rest {
+    in_run_folder enough {
+        set check [list apply {{tables} {
+            return [dict exists $tables quick]
+        }}]
+        set tables [bench::run_many [list [divider_job quick 1k] [long_job long]] 2 $check]
+        expect_equal [llength $tables] 2 tables
+        expect_divider [lindex $tables 0] 1e3 "finished output"
+        expect_equal [lindex $tables 1] {} "stopped job's table"
+    }
+}
+
+test jobs_enough_false_runs_all {
+    in_run_folder enough_false {
+        set tables [bench::run_many [list [divider_job first 1k] [divider_job second 3k]] 1 \
+            [list apply {{tables} {return 0}}]]
+        expect_divider [lindex $tables 1] 3e3 "second output"
+    }
+}
+
+test jobs_enough_errors_fail {
+    in_run_folder enough_error {
+        expect_failure {the check after quick failed: no table} {
+            bench::run_many [list [divider_job quick 1k] [long_job slow]] 2 \
+                [list apply {{tables} {error "no table"}}]
+        }
+        expect_failure {gave "maybe", not true or false} {
+            bench::run_many [list [divider_job again 1k] [long_job slower]] 2 \
+                [list apply {{tables} {return maybe}}]
+        }
+    }
+}
+
+test sweep_halves_cover_every_point {
+    # Every sweep point once, in order, with its hold, after the upper half's lead-in
+    lassign [bench::sweep_steps] points holds
+    lassign [bench::sweep_halves] lower upper
+    lassign $lower lower_levels lower_holds lower_lead
+    lassign $upper upper_levels upper_holds upper_lead
+    expect_equal $lower_lead 0 "lower half's lead-in"
+    expect_equal $upper_lead 1 "upper half's lead-in"
+    expect_equal [lindex $upper_levels 0] [lindex $lower_levels end] "lead-in level"
+    expect_equal [concat $lower_levels [lrange $upper_levels 1 end]] $points "points"
+    expect_equal [concat $lower_holds [lrange $upper_holds 1 end]] $holds "holds"
+}
+
+test gate_settle_worst_gate_and_step {
+    # G3 stays 10 mV off VCONT for 3 ns after the step at 120 ns; the others follow at once
+    lassign [bench::gate_steps] levels holds
+    set file [file join $::root build tests gates.txt]
+    file mkdir [file dirname $file]
+    set handle [open $file w]
+    puts $handle "time v(vcont) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)"
+    set stop [tcl::mathop::+ {*}$holds]
+    for {set step 0} {$step * 0.1e-9 <= $stop + 1e-15} {incr step} {
+        set t [expr {$step * 0.1e-9}]
+        # Each level takes over just after its step's first time point, as the PWL ramps do
+        set index [expr {$t <= 20e-9 + 1e-15 ? 0 : min(16, int(ceil(($t - 20e-9) / 10e-9 - 1e-6)))}]
+        set vcont [lindex $levels $index]
+        set g3 [expr {$t > 120e-9 + 1e-15 && $t < 123e-9 - 1e-15 ? $vcont - 0.01 : $vcont}]
+        puts $handle [format "%.6e %s %s %s %s %s" $t $vcont $vcont $vcont $vcont $g3]
+    }
+    close $handle
+    expect_near [bench::gate_settle [measure::read_wrdata $file]] 3e-9 1e-12 "worst settling"
 }

@@ -65,6 +65,19 @@ A standard-threshold preamp with res_high_po loads brought it to 19.4 and 19.1 m
 With that converter and the redesigned ring the phase error over the 30 seeds is 0.3 to 4.10 degrees, one sample above 4, with a sigma of 2.09 degrees from rising edges and 1.63 from falling edges (quadrature bench in `signoff run signoff/cavot.toml`, extracted ring).
 The 2.5 mV budget of each converter is not met, and the row stands in `signoff/pending`.
 
+The next round split the error first (tt, 30 seeds).
+The converter deck gave 7.61 mV rising and 6.75 mV falling at a 428 ps delay, edge shifts of 5.75 and 5.10 ps, or about 1.46 and 1.30 degrees for the difference of two converters at 500 MHz.
+The ring alone (`signoff sim signoff/cavot_ring.toml ring --corner tt --samples 30`, extracted) gave an RMS stage-2 to stage-4 skew of 4.71 ps rising and 4.97 ps falling at 606 MHz, about 1.0 degree.
+The ring bench prints the skew's magnitude, so the RMS was taken over the samples' values rather than signoff's sigma of the magnitudes.
+To find each group's share, every device outside one group was given the kit's `mult=1e8`, which enters only the kit's mismatch terms:
+- in the ring (schematic, 846 MHz), the low-threshold input pair gives 3.08 ps of the 3.32 ps, the loads 1.12 ps, floor and clamp 0.6 ps, tail 0.2 ps and the cross-coupled pair 0.02 ps; the kit's mismatch coefficient for the low-threshold NMOS is 5.46 mV um against 3.36 for the standard one;
+- in the converter with its core at 400 uA, the PMOS load and mirrors give 3.4 mV, the squaring, cross-coupled and output devices 2.7 mV, the preamp pair 2.6 mV, the core pair 2.3 mV, the NMOS mirrors 2.0 mV and the tails 1.4 mV.
+Converter variants, each on the converter deck (rising / falling sigma in mV, delay in ps): preamp resistors of about 5 kOhm, 7.10 / 6.56, 455; with the preamp tail at 100 uA, 7.72 / 6.76, 459; PMOS load and mirrors at 12 / 0.7 um, 11.5 / 9.7, 664; NMOS mirrors at 16 / 1.2 um, 12.8 / 11.3, 602; core pair at 12 / 0.3 um, 8.2 / 7.1, 496; squaring inverters at L 0.3 um, 9.6 / 8.3, 515; NMOS mirrors at 4 / 0.3 um, 7.33 / 6.94, 362; core tail at 400 uA, 5.24 / 5.61, 328; core tail at 600 uA, 6.19 / 7.62, 319; core tail at 400 uA with PMOS load and mirrors at 9 / 0.35 um, 5.05 / 4.83, 337; a second resistor-loaded stage, 6.97 / 5.63, 457, and 4.62 / 4.32 with the 400 uA core.
+Most of the offset is edge shift where the mirrors slew, so only the core's current moves it much, and larger devices slow the edges and make it worse.
+The converter now runs its core at 400 uA with 9 um PMOS loads and mirrors (5.05 / 4.83 mV, 331 ps at 700 MHz at tt, 350 ps at ss_cold), at 1.25 to 1.37 mA a converter at 700 MHz; the block testbench's budget went from 900 to 1400 uA, since the macro's 5 mA leaves room for it.
+With the preamp pair alone at 2.6 mV, the 2.5 mV budget cannot be met at the present input size.
+In the same round the node capacitors were shortened from 2.5 to 1.8 um (see the trim section below), and with the old converter the worst seed rose to 4.25 degrees (sigma 2.32 / 1.71) at code 1000, which now reaches 500 MHz only near VCONT 0.75 V. The quadrature bench now runs at code 0101, the code that a tt part lands on, so that 500 MHz falls near VCONT 0.6 V as in use.
+
 ## d_cosim lost the logic in a folder with capitals
 
 In a clone under a folder with capital letters, ngspice folded the case of the path in sim_args, Icarus could not open the image, and d_cosim ran with no ports, so DONE never rose (CI run on a clean clone).
@@ -154,14 +167,43 @@ The node capacitance is an NMOS capacitor in inversion (w 5 um l 2.5 um) with th
 ## Transient step of the code table
 
 The code table's transients ran at a 10 ps step. On the redesigned circuit at tt (extracted ring, the tuning bench's code table by `signoff sim` on a copy with the step at 20 ps) every code's frequency moved by at most 0.05 % (703.95 to 703.60 MHz at code 15, 309.60 to 309.56 MHz at code 0), inside the 0.2 % a step may cost, so the code table now runs at 20 ps.
-The sweep, enable, quadrature and search transients keep 10 ps; no measurement of a longer step was made for them.
+The other transients were measured in the same way, each at tt on the extracted ring with `signoff sim` on a copy of the bench:
+- the search at 20 ps against 10 ps: the same code (0111) and VALID, the frequency after DONE 514.56 against 514.69 MHz (0.025 %) and the untrimmed frequency 0.03 % apart, so the search runs at 20 ps (error_pct moved from 2.938 to 2.911 %, which is the same 0.13 MHz seen as a distance from 500 MHz);
+- the quadrature phase runs at 10 ps against 5 ps, two seeds: the I-to-Q delay moved by at most 0.04 ps (0.006 deg) and the frequency by 0.01 %, so they run at 10 ps;
+- the VCONT sweep at 20 ps against 10 ps: band edges and KVCO within 0.06 %, but the smallest swing fell from 103.1 to 102.2 % (the outputs' overshoot is cut) and the gate settling changed, so the sweep keeps 10 ps;
+- the enable steps keep 10 ps; no longer step was measured for them.
 
 ## Planted circuit fault lost its reach once the ring was drawn
 
 The planted circuit fault was a patch to spice/cavot_ring.sp that fed stage 4 back uncrossed. Once the main configuration simulates the extracted ring, that patch changes only the schematic that LVS compares, not the netlist that the benches simulate, so it could no longer move function_typical.
-The planted circuit fault is now a patch to spice/cavot_vco.sp that connects the segment gate lines to the ring in reverse order (G3 to the one-unit segments), a bus drawn from the wrong end.
+A patch to spice/cavot_vco.sp that connects the segment gate lines to the ring in reverse order (G3 to the one-unit segments), a bus drawn from the wrong end, was tried first and is not caught: the search still lands at 514.7 MHz at tt, because the reversed code table is still monotonic enough for the search.
+The planted circuit fault is now a patch to spice/cavot_vco.sp that puts both inputs of the OUT_I converter on OUT2P, so OUT_I stays at 0 V and function_typical fails.
 
 ## Search logic missed a START that rose during its reset
 
 Moving START from 200 to 60 ns, to begin the search sooner, left DONE low at ff_cold (search bench, `signoff sim`, extracted ring): the logic's START synchroniser is held at ones until its reset is released at the reference edge at 80 ns, so a START already high by then gives no rising edge.
 START now rises at 120 ns, after the first edge at which the synchroniser samples it low, and the search begins at 176 ns, 64 ns sooner than with START at 200 ns.
+
+## CI time over its budget with the drawn ring
+
+The clean-clone CI run of the first drawn ring took 51 min 32 s and 286 CPU-minutes on 8 cores, against 30 minutes and 180 CPU-minutes.
+Single benches at tt (extracted ring, `signoff sim`, with other runs sharing the machine) showed where it went: the search bench 18.3 minutes (22.9 CPU-minutes), the tuning bench 11.7 minutes (14.4 CPU-minutes, 8.7 of them in one 1155 ns sweep), and the quadrature bench 2.4 CPU-minutes without mismatch (three 56 ns runs at 5 ps to bring VCONT to 500 MHz), about 73 CPU-minutes over 30 seeds.
+The planted circuit fault reran the tt search to its end, 14.5 minutes, though the fault stops OUT_I at every code.
+These changes were made:
+- ngspice's KLU solver: on 200 ns of the search deck the same waveforms within 7 uV, in 69.5 s against 83.1 s;
+- the steps of the search and the quadrature runs, as measured above;
+- the tuning bench's sweep as two transients side by side, first as 0.2 to 0.6 V and 0.65 to 1.0 V, the upper one led in by 30 ns at 0.6 V so that the ring has started and the step from 0.6 V is timed: band edges unchanged to 0.01 MHz, KVCO ratio 1.7017 against 1.7023, smallest swing 103.13 against 103.12 %, 6.8 minutes for the bench;
+- then the halves balanced as 0.2 to 0.7 V and 0.75 to 1.0 V, with the upper lead-in at 0.7 V, and the points from 0.75 V held 75 ns instead of 110 ns (55 ns after the skip and the glide is 8 periods at 150 MHz): at ss_cold, where the long holds came from, band edges 804.18 and 191.35 MHz against 804.2 and 191.4, KVCO ratio 1.787 against 1.79, start-up 9.56 ns, smallest swing 105.14 against 105.1 %, gate settling 4.53 against 4.58 ns, 5.2 minutes and 9.8 CPU-minutes for the bench;
+- the quadrature phase runs settle for 20 ns before their 12 periods, not 30 ns, which moved the phase by at most 0.003 deg on the same two seeds;
+- the quadrature bench aims VCONT from one 75 ns transient at 0.55, 0.65 and 0.75 V at 20 ps before its phase runs, and hit 500.1 and 500.3 MHz with its first phase run on two seeds;
+- the search bench stops its d_cosim transient as soon as the code table shows no OUT_I edge at any code, which is all the planted circuit fault needs;
+- `make all` redraws the ring only when its script is newer than the drawing.
+In the split sweep the gate settling at tt read 0.55 ns where the single transient read 0.01 ns: the segment gate lags VCONT by up to 2.01 mV in the 0.95 to 1.0 V step, right at the 2 mV band of the measurement, so the figure flips between the first time point and the end of the lag. Both are far inside the 5 ns row.
+
+## Ring too slow at the ss corners once drawn
+
+With the drawn ring (about 79 fF of wiring a node), code 15 reached only 444.6 MHz at ss_cold and 437.4 MHz at ss_hot at VCONT 0.6 V, 11.1 and 12.5 % below 500 MHz, while tt ran its codes from 309.6 to 703.6 MHz and ff_cold landed on code 0001 at 0.97 %.
+The fast end had room, so the node capacitance was cut.
+On the schematic ring at code 1000 and VCONT 0.6 V, with 120 fF a node standing in for wiring and converter input, the NMOS capacitors at 2.0 um instead of 2.5 um raised the frequency by 6.8 % at tt, 7.2 % at ss_hot, 7.7 % at ss_cold and 6.6 % at ff_cold, and at 1.8 um by 9.8, 10.3, 11.1 and 9.5 %.
+At 1.8 um the drawn ring passes DRC and LVS (`signoff run signoff/cavot_ring.toml`), and the tuning bench's code tables (`signoff sim signoff/cavot.toml tuning`, extracted ring) give 346.0 to 769.1 MHz at tt (landing on 0101 at 508.1 MHz), 481.6 MHz at code 15 at ss_hot (3.7 % low) and 487.7 MHz at code 0 at ff_cold (2.5 % low), with the converter before its core was doubled.
+At ff_cold the landing code is now 0000, which enables no segment, so the tuning bench no longer had a gate to time there. The segment gates are now timed in a transient of their own at code 1111, where each gate line follows VCONT as it does at any code that enables it.
