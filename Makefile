@@ -38,9 +38,14 @@ test: all
 	tclsh tests/run_decks.tcl tests/logic/cosim_smoke.sp
 	$(MAKE) -j2 blocks signoff-run
 
-# every configuration through signoff, then the open items
+# every configuration through signoff side by side, each log printed whole, then the open items
 signoff-run: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/logs; status=0; ids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & ids="$$ids $$!"; \
+	done; \
+	for id in $$ids; do wait $$id || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # production procedure: VCONT at 0.6 V, the search, code and VALID from the pins

@@ -74,7 +74,7 @@ Each deck outside signoff runs in its own folder under `build/`, with the kit's 
 On this machine (8 cores) `.ci/run` took 51 min 32 s (286 CPU-minutes, user and system) in a clean-clone run of commit 618131f with an empty HOME; it ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0. That is over the 30 minutes and 180 CPU-minutes that CI aims at; the planted circuit fault alone reruns the tt search for 14.5 minutes after the spec rows.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes), and writes the table to its run folder.
 `make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).
-`make layout` draws the ring with Magic into `build/layout`; `make all` and `make test` run it first, because the main configuration simulates the extracted ring.
+`make layout` draws the ring with Magic into `build/layout`; `make all` and `make test` draw it first when the drawing is missing or older than its script, because the main configuration simulates the extracted ring.
 
 ## Tools
 

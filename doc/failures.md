@@ -207,3 +207,11 @@ The fast end had room, so the node capacitance was cut.
 On the schematic ring at code 1000 and VCONT 0.6 V, with 120 fF a node standing in for wiring and converter input, the NMOS capacitors at 2.0 um instead of 2.5 um raised the frequency by 6.8 % at tt, 7.2 % at ss_hot, 7.7 % at ss_cold and 6.6 % at ff_cold, and at 1.8 um by 9.8, 10.3, 11.1 and 9.5 %.
 At 1.8 um the drawn ring passes DRC and LVS (`signoff run signoff/cavot_ring.toml`), and the tuning bench's code tables (`signoff sim signoff/cavot.toml tuning`, extracted ring) give 346.0 to 769.1 MHz at tt (landing on 0101 at 508.1 MHz), 481.6 MHz at code 15 at ss_hot (3.7 % low) and 487.7 MHz at code 0 at ff_cold (2.5 % low), with the converter before its core was doubled.
 At ff_cold the landing code is now 0000, which enables no segment, so the tuning bench no longer had a gate to time there. The segment gates are now timed in a transient of their own at code 1111, where each gate line follows VCONT as it does at any code that enables it.
+
+## Bit-0 segment gate slower than 5 ns at ss_cold
+
+The sweep used to time only the highest enabled gate, which at code 1111 is G3 (4.58 ns at ss_cold).
+The gate transient of its own, which times every gate, found G0 taking 5.21 ns and G1 5.04 ns to come within 2 mV of VCONT after the step to 0.95 V at ss_cold (`signoff run signoff/cavot.toml`, tuning bench), above the 5 ns of gate_settle: near VCONT 1.0 V at 1.62 V and -40 C the pass NMOS is nearly off, and the 0.75 um pass PMOS carries the gate alone.
+The gate transient was rerun by hand on the same netlists with the pass PMOS at 0.5 um (worst 3.76 ns), at 0.6 um (4.49 ns) and with the G0 and G1 PMOS widened at 0.75 um (4.61 ns, now G3).
+The leakage of the deselected gates into VCONT at code 0000, ff and 85 C, VCONT 0.2 V (operating point of the driver alone) is 0.17 uA at 0.75 um, 0.38 uA at 0.6 um and 0.87 uA at 0.5 um.
+The pass PMOS is now 0.6 um long.
