@@ -52,20 +52,25 @@ wrdata search.txt v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) 
 set search [list search [bench::deck "Cavot search at VCONT 0.6 V" $body $control] search.txt]
 
 # Every code at 0.6 V beside the search, three transients side by side
-# A ring with no OUT_I edge at any code gives no clock whatever code the search sets, so the
-# search is stopped as soon as the code table shows that. A search over a dead ring can also end
-# on a too-small timestep at the first code edge, which stops the code table with it; the code
-# table is then run alone to tell a dead ring from a fault of the bench.
+# A ring whose OUT_I has no steady clock at any code gives none whatever code the search sets,
+# so the search is stopped as soon as the code table shows that. A search over a dead ring can
+# also end on a too-small timestep at the first code edge, which stops the code table with it;
+# the code table is then run alone to tell a dead ring from a fault of the bench.
+proc no_code_clocks {table} {
+    return [expr {[lsearch -all -not -exact [dict get $table frequencies] none] eq ""}]
+}
+
 proc dead_ring {tables} {
     if {![dict exists $tables codes0] || ![dict exists $tables codes1]} {
         return 0
     }
-    return [expr {[bench::code_edge_count [list [dict get $tables codes0] [dict get $tables codes1]]] == 0}]
+    set ::table [bench::code_result [list [dict get $tables codes0] [dict get $tables codes1]]]
+    return [no_code_clocks $::table]
 }
 
 proc no_clock {table reason} {
     bench::print_codes [dict get $table frequencies]
-    bench::say "OUT_I has no rising edge at any code at VCONT 0.6 V: no clock ($reason)"
+    bench::say "OUT_I has no steady clock at any code at VCONT 0.6 V: no clock ($reason)"
     puts "periods = 0"
     bench::figure error_pct 100
     exit 0
@@ -74,16 +79,15 @@ proc no_clock {table reason} {
 if {[catch {bench::run_many [concat [bench::code_jobs 0.6] [list $search]] 3 dead_ring} tables]} {
     set failure $tables
     set table [bench::code_result [bench::run_many [bench::code_jobs 0.6] 2]]
-    if {[tcl::mathop::+ {*}[dict get $table edges]] == 0} {
+    if {[no_code_clocks $table]} {
         no_clock $table $failure
     }
     bench::print_codes [dict get $table frequencies]
     error $failure
 }
 if {[lindex $tables 2] eq ""} {
-    no_clock [bench::code_result [lrange $tables 0 1]] "search stopped"
+    no_clock $table "search stopped"
 }
-set table [bench::code_result [lrange $tables 0 1]]
 set frequencies [dict get $table frequencies]
 bench::print_codes $frequencies
 set data [lindex $tables 2]

@@ -233,18 +233,6 @@ proc bench::code_result {tables} {
     return [dict create frequencies $frequencies edges $edges swings $swings]
 }
 
-# OUT_I rising edges over both halves of the code table
-proc bench::code_edge_count {tables} {
-    set vdd [vdd]
-    set count 0
-    foreach data $tables {
-        set time [measure::column $data time]
-        set out [measure::column $data v(out_i)]
-        incr count [llength [measure::crossings $time $out [expr {$vdd / 2.0}] rise]]
-    }
-    return $count
-}
-
 # Log the code table
 proc bench::print_codes {frequencies} {
     for {set code 0} {$code < 16} {incr code} {
