@@ -48,6 +48,25 @@ Between the corners, an estimate from the code tables and not a simulation: a pa
 `signoff/pending` lists every row that is not met, with its best figure and its attempts, and `doc/failures.md` the measurements behind them.
 A schematic column beside these figures was not run for the committed netlists: the ring was drawn while the cell was still changing, and the only schematic runs of the redesigned cell (`doc/failures.md`) used earlier converters or node capacitances.
 
+### Crossing runs
+
+Outside CI, the tuning bench (the shortest bench of the whole circuit) and the ring's own deck ran once at the crossings of process, supply, temperature and passives, on commit 891554d with the extracted ring: the first two by `signoff sim signoff/cavot.toml tuning --corner ss_cold --at vdd=1.98` and `--corner ff_hot --at vdd=1.62`, the others through scratch configurations outside `signoff/`.
+The trim error is the worst over the landing codes, read from the bench's code table at VCONT 0.6 V.
+The trim driver's pass PMOS was still 0.75 um long in these runs.
+
+| case | landing codes | trim error | f(0.2 V), MHz | f(1.0 V), MHz | KVCO max/min | start-up | smallest swing | gate settling | ring skew (ring deck) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 0011, 0100 | 6.0 % | 626.7, missed | 261.8 | 3.70, missed | 4.9 ns | 103.6 % | 0.01 ns | 0.10 ps |
+| ff, 1.62 V, 85 C | 0110, 0111 | 5.9 % | 668.6, missed | 363.2, missed | 1.38 | 8.7 ns | 103.0 % | 2.01 ns | 0.06 ps |
+| sf, 1.8 V, 27 C | 1000, 1001 | 6.2 % | 708.8 | 249.4 | 2.44 | 5.8 ns | 103.2 % | 0.01 ns | 0.26 ps |
+| fs, 1.8 V, 27 C | 0011, 0100 | 5.6 % | 629.1, missed | 380.8, missed | 1.26 | 6.6 ns | 103.5 % | 0.01 ns | 0.03 ps |
+| ss, 1.62 V, -40 C, passives low | 1111 | 0.8 % | 883.0 | 215.1 | 1.59 | 8.9 ns | 105.1 % | 5.36 ns, missed | 0.84 ps |
+| ff, 1.98 V, -40 C, passives high | 0000 | 2.9 % | 593.9, missed | 338.7 | 2.05 | 4.9 ns | 102.6 % | 0.01 ns | 0.02 ps |
+
+The ring starts, runs and trims within 8 % in every case.
+The band misses are those of the locked corners (see `signoff/pending`).
+Two are new: KVCO max/min of 3.70 at ss, 1.98 V and -40 C, where the curve flattens above 600 MHz, and gate settling of 5.36 ns at ss with low passives, measured before the pass PMOS was shortened to 0.6 um (4.49 ns at ss_cold after the change). Both stand in `signoff/pending`.
+
 ## Use
 
 The production procedure holds VCONT at 0.6 V, runs the search in ngspice with the RTL through d_cosim, and reads the code and VALID from the pins:
@@ -69,7 +88,7 @@ The checks of every landing run with:
 make test
 ```
 
-It runs the tests of the measurement code, the search logic's testbench and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+It runs the tests of the measurement code, the search logic's testbench and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/` (the configurations side by side, each log printed whole when all have ended), then prints `signoff/pending`.
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
 On this machine (8 cores) `.ci/run` took 51 min 32 s (286 CPU-minutes, user and system) in a clean-clone run of commit 618131f with an empty HOME; it ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0. That is over the 30 minutes and 180 CPU-minutes that CI aims at; the planted circuit fault alone reruns the tt search for 14.5 minutes after the spec rows.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes), and writes the table to its run folder.
