@@ -131,7 +131,7 @@ Review of the first cut
    * - 18
      - The quadrature budget left nothing for the ring, and the converter mirrors set opposite rising and falling errors.
      - high
-     - The converter has a standard-threshold preamp with resistor loads and a core of twice the current with larger mirrors: 7.6 mV rising and 6.8 mV falling of input-referred sigma over 30 seeds (the converter's offset deck), against 30 mV before. The 2.5 mV budget is not met.
+     - The converter has a standard-threshold preamp with resistor loads and a core at 400 uA with 9 um PMOS mirrors: 5.05 mV rising and 4.83 mV falling of input-referred sigma over 30 seeds (the converter's offset deck), against 30 mV at first. The 2.5 mV budget is not met, because the preamp pair alone gives 2.6 mV; the quadrature row is met with 3.92 degrees at the worst seed.
      - ``quadrature``, 30 fixed seeds at tt, with the stretch rows quadrature_rise_sigma and quadrature_fall_sigma.
    * - 19
      - VALID passes about 437 to 563 MHz, not the +-8 % of trim_accuracy.
@@ -146,7 +146,7 @@ Review of the first cut
    * - 21
      - Two long jobs set CI's wall time.
      - medium
-     - The code table runs as two transients beside the d_cosim search, the tuning bench's sweeps and enable steps run side by side (at most three ngspice runs a job), and START rises at the first reference edge after reset. The code table's step was chosen by measurement (doc/failures.md). Still over budget: the clean-clone run of commit 618131f took 51 min 32 s and 286 CPU-minutes, because each job runs up to three ngspice processes while signoff runs one job a core, and the planted circuit fault reruns the tt search.
+     - The code table runs as two transients beside the d_cosim search, the tuning bench's sweep runs as two halves beside the segment gates' transient, the quadrature bench aims VCONT from one probe transient, every deck uses KLU, the search stops on a ring with no clock at any code, and each transient's step was chosen by measurement (doc/failures.md). Still over budget: the clean-clone run of commit 26c0e6c took 36 min 57 s and 227 CPU-minutes (51 min 32 s and 286 before), and its search and tuning jobs took 14.6 to 25.3 minutes each, because each job runs up to three ngspice processes while signoff runs one job a core.
      - ``.ci/run`` prints its wall time, and the README records it.
    * - 22
      - Block testbenches ran without the kit's compatibility mode, and benches typed the kit's path.

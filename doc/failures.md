@@ -77,6 +77,7 @@ Most of the offset is edge shift where the mirrors slew, so only the core's curr
 The converter now runs its core at 400 uA with 9 um PMOS loads and mirrors (5.05 / 4.83 mV, 331 ps at 700 MHz at tt, 350 ps at ss_cold), at 1.25 to 1.37 mA a converter at 700 MHz; the block testbench's budget went from 900 to 1400 uA, since the macro's 5 mA leaves room for it.
 With the preamp pair alone at 2.6 mV, the 2.5 mV budget cannot be met at the present input size.
 In the same round the node capacitors were shortened from 2.5 to 1.8 um (see the trim section below), and with the old converter the worst seed rose to 4.25 degrees (sigma 2.32 / 1.71) at code 1000, which now reaches 500 MHz only near VCONT 0.75 V. The quadrature bench now runs at code 0101, the code that a tt part lands on, so that 500 MHz falls near VCONT 0.6 V as in use.
+With the 400 uA core and code 0101 the worst of the 30 seeds is 3.92 degrees (sample 25), sigma 1.97 rising and 1.66 falling (clean-clone CI run of commit 26c0e6c, extracted ring), so the row is met with 0.08 degrees of margin and the stretch sigma rows are not.
 
 ## d_cosim lost the logic in a folder with capitals
 
@@ -198,6 +199,7 @@ These changes were made:
 - the quadrature bench aims VCONT from one 75 ns transient at 0.55, 0.65 and 0.75 V at 20 ps before its phase runs, and hit 500.1 and 500.3 MHz with its first phase run on two seeds;
 - the search bench stops its d_cosim transient as soon as the code table shows no OUT_I edge at any code, which is all the planted circuit fault needs;
 - `make all` redraws the ring only when its script is newer than the drawing.
+The clean-clone CI run of commit 26c0e6c then took 36 min 57 s and 227 CPU-minutes, still over budget. signoff ran the five tuning jobs and three search jobs first, one a core, while each ran up to three ngspice processes, so the load stood near 14 on 8 cores and the tuning jobs took 14.6 to 21.9 minutes; the search jobs at ff_cold and ff_hot began only after 14.6 and 15.0 minutes and ended the spec group at 35 minutes. The planted circuit fault took 1.8 minutes, down from 14.5.
 In the split sweep the gate settling at tt read 0.55 ns where the single transient read 0.01 ns: the segment gate lags VCONT by up to 2.01 mV in the 0.95 to 1.0 V step, right at the 2 mV band of the measurement, so the figure flips between the first time point and the end of the lag. Both are far inside the 5 ns row.
 
 ## Ring too slow at the ss corners once drawn
@@ -206,6 +208,7 @@ With the drawn ring (about 79 fF of wiring a node), code 15 reached only 444.6 M
 The fast end had room, so the node capacitance was cut.
 On the schematic ring at code 1000 and VCONT 0.6 V, with 120 fF a node standing in for wiring and converter input, the NMOS capacitors at 2.0 um instead of 2.5 um raised the frequency by 6.8 % at tt, 7.2 % at ss_hot, 7.7 % at ss_cold and 6.6 % at ff_cold, and at 1.8 um by 9.8, 10.3, 11.1 and 9.5 %.
 At 1.8 um the drawn ring passes DRC and LVS (`signoff run signoff/cavot_ring.toml`), and the tuning bench's code tables (`signoff sim signoff/cavot.toml tuning`, extracted ring) give 346.0 to 769.1 MHz at tt (landing on 0101 at 508.1 MHz), 481.6 MHz at code 15 at ss_hot (3.7 % low) and 487.7 MHz at code 0 at ff_cold (2.5 % low), with the converter before its core was doubled.
+In the clean-clone CI run of commit 26c0e6c, with the 400 uA converter core, the trim error is 1.63 % at tt, 1.24 % at ss_cold, 3.67 % at ss_hot, 2.45 % at ff_cold and 3.97 % at ff_hot, so trim_accuracy is met at every corner.
 At ff_cold the landing code is now 0000, which enables no segment, so the tuning bench no longer had a gate to time there. The segment gates are now timed in a transient of their own at code 1111, where each gate line follows VCONT as it does at any code that enables it.
 
 ## Bit-0 segment gate slower than 5 ns at ss_cold
