@@ -64,7 +64,7 @@ The trim driver's pass PMOS was still 0.75 um long in these runs.
 
 The ring starts, runs and trims within 8 % in every case.
 The band misses are those of the locked corners (see `signoff/pending`).
-Two are new: KVCO max/min of 3.70 at ss, 1.98 V and -40 C, where the curve flattens above 600 MHz, and gate settling of 5.36 ns at ss with low passives, measured before the pass PMOS was shortened to 0.6 um (4.49 ns at ss_cold after the change). Both stand in `signoff/pending`.
+Two are new. KVCO max/min is 3.70 at ss, 1.98 V and -40 C, where the curve flattens above 600 MHz, and it stands in `signoff/pending`. Gate settling was 5.36 ns at ss with low passives before the pass PMOS was shortened to 0.6 um; the same gate transient rerun by hand on that case's netlists with the 0.6 um device gives 4.51 ns.
 
 ## Use
 

@@ -218,3 +218,4 @@ The gate transient of its own, which times every gate, found G0 taking 5.21 ns a
 The gate transient was rerun by hand on the same netlists with the pass PMOS at 0.5 um (worst 3.76 ns), at 0.6 um (4.49 ns) and with the G0 and G1 PMOS widened at 0.75 um (4.61 ns, now G3).
 The leakage of the deselected gates into VCONT at code 0000, ff and 85 C, VCONT 0.2 V (operating point of the driver alone) is 0.17 uA at 0.75 um, 0.38 uA at 0.6 um and 0.87 uA at 0.5 um.
 The pass PMOS is now 0.6 um long.
+The crossing case at ss, 1.62 V and -40 C with resistors and capacitors low gave 5.36 ns with the 0.75 um device (tuning bench through a scratch configuration); its gate transient rerun by hand with the 0.6 um device gives 4.51 ns.
