@@ -61,7 +61,7 @@ proc no_code_clocks {table} {
 }
 
 proc dead_ring {tables} {
-    if {![dict exists $tables codes0] || ![dict exists $tables codes1]} {
+    if {[info exists ::table] || ![dict exists $tables codes0] || ![dict exists $tables codes1]} {
         return 0
     }
     set ::table [bench::code_result [list [dict get $tables codes0] [dict get $tables codes1]]]

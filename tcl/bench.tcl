@@ -266,13 +266,6 @@ proc bench::Slice {time values from to} {
     return [list [lrange $time $first $last] [lrange $values $first $last]]
 }
 
-# VCONT from 0.2 to 1.0 V in 50 mV steps, as two transients side by side
-# Returns a dict: points (VCONT f swing, f empty where no clock settled) and gate_settle,
-# empty at code 0000, which enables no segment
-proc bench::sweep {code} {
-    return [sweep_result $code [run_many [sweep_jobs $code] 2]]
-}
-
 # Sweep points and the time each is held
 # Points from 0.75 V up get more time, for 8 settled periods down to 150 MHz
 # At ss_cold the ring runs near 250 MHz at 0.75 V, where 45 ns held only 6 settled periods.
@@ -312,7 +305,8 @@ wrdata sweep$code$part.txt v(OUT_I) v(OUT_Q)"
     return $jobs
 }
 
-# Read one code's sweep from the two tables its jobs wrote, as bench::sweep returns it
+# Read one code's sweep from the two tables its jobs wrote
+# Returns a dict whose points are VCONT f swing, f empty where no clock settled.
 proc bench::sweep_result {code tables} {
     set vdd [vdd]
     set result {}
@@ -322,10 +316,12 @@ proc bench::sweep_result {code tables} {
         set out_i [measure::column $data v(out_i)]
         set out_q [measure::column $data v(out_q)]
         set to 0.0
-        foreach vcont $levels hold $holds index [lsearch -all $levels *] {
+        set first 1
+        foreach vcont $levels hold $holds {
             set from $to
             set to [expr {$from + $hold}]
-            if {$lead && $index == 0} {
+            if {$lead && $first} {
+                set first 0
                 continue
             }
 
@@ -350,12 +346,8 @@ proc bench::sweep_result {code tables} {
 # Each gate line has its own driver and load, so with every segment enabled each gate lags
 # VCONT as it does at any code that enables it. The first level also holds the start-up.
 proc bench::gate_steps {} {
-    set levels {}
-    set holds {}
-    for {set step 0} {$step <= 16} {incr step} {
-        lappend levels [format %.2f [expr {0.2 + 0.05 * $step}]]
-        lappend holds [expr {$step == 0 ? 20e-9 : 10e-9}]
-    }
+    set levels [lindex [sweep_steps] 0]
+    set holds [concat 20e-9 [lrepeat [expr {[llength $levels] - 1}] 10e-9]]
     return [list $levels $holds]
 }
 
@@ -373,17 +365,17 @@ wrdata gates.txt v(VCONT) v(XDUT.G0) v(XDUT.G1) v(XDUT.G2) v(XDUT.G3)"
 # Longest time, over every gate and step, for a gate to come within 2 mV of VCONT and stay
 # A gate still outside at the end of its step counts the whole step.
 proc bench::gate_settle {data} {
-    lassign [gate_steps] levels holds
+    set holds [lindex [gate_steps] 1]
     set time [measure::column $data time]
     set control_node [measure::column $data v(vcont)]
     set worst 0.0
     foreach bit {0 1 2 3} {
         set gate [measure::column $data v(xdut.g$bit)]
         set to 0.0
-        foreach hold $holds index [lsearch -all $levels *] {
+        foreach hold $holds {
             set from $to
             set to [expr {$from + $hold}]
-            if {$index == 0} {
+            if {$from == 0.0} {
                 continue
             }
             set settled $to
