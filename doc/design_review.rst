@@ -146,7 +146,7 @@ Review of the first cut
    * - 21
      - Two long jobs set CI's wall time.
      - medium
-     - The code table runs as two transients beside the d_cosim search, the tuning bench's sweep runs as two halves beside the segment gates' transient, the quadrature bench aims VCONT from one probe transient, every deck uses KLU, the search stops on a ring with no clock at any code, and each transient's step was chosen by measurement (doc/failures.md). Still over budget: the clean-clone run of commit 26c0e6c took 36 min 57 s and 227 CPU-minutes (51 min 32 s and 286 before), and its search and tuning jobs took 14.6 to 25.3 minutes each, because each job runs up to three ngspice processes while signoff runs one job a core.
+     - The code table runs as two transients beside the d_cosim search, the tuning bench's sweep runs as two halves beside the segment gates' transient, the quadrature bench aims VCONT from one probe transient, every deck uses KLU, the search stops on a ring with no clock at any code, and each transient's step was chosen by measurement (doc/failures.md). Still over budget: the clean-clone run of commit abd91e2 took 37 min 1 s and 230 CPU-minutes (51 min 32 s and 286 before), and its search and tuning jobs took 15.8 to 25.5 minutes each, because each job runs up to three ngspice processes while signoff runs one job a core.
      - ``.ci/run`` prints its wall time, and the README records it.
    * - 22
      - Block testbenches ran without the kit's compatibility mode, and benches typed the kit's path.

@@ -19,7 +19,7 @@ After that, VCONT belongs to the PLL loop.
 ## Results
 
 The ring is drawn (`layout/cavot_ring.tcl`). Each cell of the table gives the figure of the whole circuit with the extracted ring (capacitance only) and, in parentheses, the same with the ring's schematic; the other blocks are schematics with junction areas and estimated wire loads in both.
-The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 26c0e6c on 2026-12-26.
+The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 26c0e6c on 2026-12-26; the CI run of commit abd91e2, whose changes are to bench code only, gave the same figures to the printed digits.
 The schematic figures come from `signoff sim signoff/cavot.toml search tuning quadrature --schematic` on commit 891554d, whose netlists differ from 26c0e6c only in the trim driver's pass PMOS (0.75 um there, 0.6 um now), which moves the segment gate settling and nothing else by more than the leakage of a few tenths of a microampere into VCONT.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -44,7 +44,7 @@ The schematic ring carries none of the extracted ring's wiring (about 79 fF a no
 The band top misses at tt, ff_cold and ff_hot, and the band bottom at ff_hot, stand in `signoff/pending` with their attempts; every other row is met at every corner on the extracted ring.
 The untrimmed spread at code 1000, ff_cold over ss_cold, is 884.2 / 338.1 MHz = 2.62, below the load device's own floor of 3.95.
 The quadrature error's sigma over the 30 seeds is 1.97 degrees from rising edges and 1.66 from falling edges, against the 1.25 of the stretch rows; the worst seed (3.92 degrees, sample 25) leaves 0.08 degrees of margin.
-The ring alone, extracted, holds its stage-2 to stage-4 skew to 0.10 ps at tt, 0.84 at ss_cold, 0.20 at ss_hot, 0.02 at ff_cold and 0.05 at ff_hot against 3 ps (`signoff run signoff/cavot_ring.toml` in the same CI run, ring_skew), and the drawn ring passes DRC and LVS.
+The ring alone, extracted, holds its stage-2 to stage-4 skew to 0.10 ps at tt, 0.84 at ss_cold, 0.20 at ss_hot, 0.02 at ff_cold and 0.05 at ff_hot against 3 ps (`signoff run signoff/cavot_ring.toml` in the CI run of 26c0e6c, ring_skew), and the drawn ring passes DRC and LVS.
 Between the corners, an estimate from the code tables and not a simulation: ss_hot reaches 481.6 MHz at code 1111 and ff_cold runs 487.8 MHz at code 0000, so a part up to 481.6 / 460 = 1.05 times slower than ss_hot, or up to 540 / 487.8 = 1.11 times faster than ff_cold, still lands within 8 %, provided its code steps stay within the 12.1 % that the search's window allows (the largest measured step is 12.6 %, between codes 0000 and 0001 at ff_cold, where code 0000 lands).
 
 ### Crossing runs
@@ -89,7 +89,7 @@ make test
 
 It runs the tests of the measurement code, the search logic's testbench and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/` (the configurations side by side, each log printed whole when all have ended), then prints `signoff/pending`.
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
-On this machine (8 cores) `.ci/run` took 36 min 57 s (227 CPU-minutes, user and system) in a clean-clone run of commit 26c0e6c with an empty HOME; it ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0. That is still over the 30 minutes and 180 CPU-minutes that CI aims at (it was 51 min 32 s and 286 CPU-minutes before the benches were cut down, `doc/failures.md`). signoff starts one job a core and each job runs up to three ngspice processes, so the tuning jobs took 14.6 to 21.9 minutes and the search jobs 17.9 to 25.3 minutes in that run, against 5.2 to 11.3 minutes in single `signoff sim` runs while other runs shared the machine, and the search jobs at ff_cold and ff_hot started only when the first tuning jobs had ended; the planted circuit fault took 1.8 minutes and each quadrature seed 0.7 to 1.7 minutes.
+On this machine (8 cores) `.ci/run` took 37 min 1 s (230 CPU-minutes, user and system) in a clean-clone run of commit abd91e2 with an empty HOME; it ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0. That is still over the 30 minutes and 180 CPU-minutes that CI aims at (it was 51 min 32 s and 286 CPU-minutes before the benches were cut down, `doc/failures.md`). signoff starts one job a core and each job runs up to three ngspice processes, so the tuning jobs took 16.6 to 23.4 minutes and the search jobs 15.8 to 25.5 minutes in that run, against 5.2 to 11.3 minutes in single `signoff sim` runs while other runs shared the machine, and the search jobs at ff_cold and ff_hot started only when the first tuning jobs had ended; the planted circuit fault took 1.6 minutes. The run of commit 26c0e6c before it took 36 min 57 s and 227 CPU-minutes.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes), and writes the table to its run folder.
 `make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).
 `make layout` draws the ring with Magic into `build/layout`; `make all` and `make test` draw it first when the drawing is missing or older than its script, because the main configuration simulates the extracted ring.

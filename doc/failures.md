@@ -199,7 +199,7 @@ These changes were made:
 - the quadrature bench aims VCONT from one 75 ns transient at 0.55, 0.65 and 0.75 V at 20 ps before its phase runs, and hit 500.1 and 500.3 MHz with its first phase run on two seeds;
 - the search bench stops its d_cosim transient as soon as the code table shows no OUT_I edge at any code, which is all the planted circuit fault needs;
 - `make all` redraws the ring only when its script is newer than the drawing.
-The clean-clone CI run of commit 26c0e6c then took 36 min 57 s and 227 CPU-minutes, still over budget. signoff ran the five tuning jobs and three search jobs first, one a core, while each ran up to three ngspice processes, so the load stood near 14 on 8 cores and the tuning jobs took 14.6 to 21.9 minutes; the search jobs at ff_cold and ff_hot began only after 14.6 and 15.0 minutes and ended the spec group at 35 minutes. The planted circuit fault took 1.8 minutes, down from 14.5.
+The clean-clone CI run of commit 26c0e6c then took 36 min 57 s and 227 CPU-minutes, still over budget. signoff ran the five tuning jobs and three search jobs first, one a core, while each ran up to three ngspice processes, so the load stood near 14 on 8 cores and the tuning jobs took 14.6 to 21.9 minutes; the search jobs at ff_cold and ff_hot began only after 14.6 and 15.0 minutes and ended the spec group at 35 minutes. The planted circuit fault took 1.8 minutes, down from 14.5. The run of commit abd91e2, after a tidy-up of the bench code, took 37 min 1 s and 230 CPU-minutes with the same figures.
 In the split sweep the gate settling at tt read 0.55 ns where the single transient read 0.01 ns: the segment gate lags VCONT by up to 2.01 mV in the 0.95 to 1.0 V step, right at the 2 mV band of the measurement, so the figure flips between the first time point and the end of the lag. Both are far inside the 5 ns row.
 
 ## Ring too slow at the ss corners once drawn
