@@ -46,51 +46,41 @@ XTB3 TL3 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
 "
 # A 20 ps step moved the frequency after DONE by 0.025 % and the untrimmed one by 0.03 %
 # against 10 ps (tt, extracted ring), with the same code, inside the 0.2 % a step may cost.
+# A 40 ps step took as long, because the logic's events and not the step bound set the time
+# points here.
 set control "save v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)
 tran 20p [format %.6gn [expr {$stop * 1e9}]]
 wrdata search.txt v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)"
-set search [list search [bench::deck "Cavot search at VCONT 0.6 V" $body $control] search.txt]
+set search [list search [bench::deck "Cavot search at VCONT 0.6 V" $body $control 1] search.txt]
 
-# Every code at 0.6 V beside the search, three transients side by side
-# A ring whose OUT_I has no steady clock at any code gives none whatever code the search sets,
-# so the search is stopped as soon as the code table shows that. A search over a dead ring can
-# also end on a too-small timestep at the first code edge, which stops the code table with it;
-# the code table is then run alone to tell a dead ring from a fault of the bench.
-proc no_code_clocks {table} {
-    return [expr {[lsearch -all -not -exact [dict get $table frequencies] none] eq ""}]
-}
-
-proc dead_ring {tables} {
-    if {[info exists ::table] || ![dict exists $tables codes0] || ![dict exists $tables codes1]} {
-        return 0
-    }
-    set ::table [bench::code_result [list [dict get $tables codes0] [dict get $tables codes1]]]
-    return [no_code_clocks $::table]
-}
-
+# The codes the search can visit at 0.6 V, beside the search
+# A ring whose OUT_I has no steady clock at any code the search can reach gives none whatever
+# code the search sets, so the search is stopped as soon as those codes show that. A search
+# over a dead ring can also end on a too-small timestep at the first code edge, which stops
+# the codes with it; they are then run alone to tell a dead ring from a fault of the bench.
 proc no_clock {table reason} {
     bench::print_codes [dict get $table frequencies]
-    bench::say "OUT_I has no steady clock at any code at VCONT 0.6 V: no clock ($reason)"
+    bench::say "OUT_I has no steady clock at any code the search can reach at VCONT 0.6 V: no clock ($reason)"
     puts "periods = 0"
     bench::figure error_pct 100
     exit 0
 }
 
-if {[catch {bench::run_many [concat [bench::code_jobs 0.6] [list $search]] 3 dead_ring} tables]} {
-    set failure $tables
-    set table [bench::code_result [bench::run_many [bench::code_jobs 0.6] 2]]
-    if {[no_code_clocks $table]} {
+if {[catch {bench::code_tree 0.6 [list $search] 3 1} table]} {
+    set failure $table
+    set table [bench::code_tree 0.6 {} 2]
+    if {![bench::any_clock [dict get $table frequencies]]} {
         no_clock $table $failure
     }
     bench::print_codes [dict get $table frequencies]
     error $failure
 }
-if {[lindex $tables 2] eq ""} {
+set data [lindex [dict get $table others] 0]
+if {$data eq ""} {
     no_clock $table "search stopped"
 }
 set frequencies [dict get $table frequencies]
 bench::print_codes $frequencies
-set data [lindex $tables 2]
 if {[catch {measure::max_step_pct $frequencies} step]} {
     bench::say "no largest code step: $step"
 } else {

@@ -5,8 +5,9 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 set vdd [bench::vdd]
 set half [expr {$vdd / 2.0}]
 
-# Codes the search can land on
-set table [bench::code_table 0.6]
+# Codes the search can visit, beside the segment gates' steps
+set table [bench::code_tree 0.6 [list [bench::gate_job]] 2]
+bench::figure gate_settle_ns [expr {[bench::gate_settle [lindex [dict get $table others] 0]] * 1e9}]
 set frequencies [dict get $table frequencies]
 bench::print_codes $frequencies
 set landing [measure::landing_codes $frequencies]
@@ -46,7 +47,7 @@ if {[llength $sweeps] == 0} {
     set best inf
     for {set code 0} {$code < 16} {incr code} {
         set f [lindex $frequencies $code]
-        if {$f ne "none" && abs($f - 500e6) < $best} {
+        if {$f ni {none unmeasured} && abs($f - 500e6) < $best} {
             set best [expr {abs($f - 500e6)}]
             set nearest $code
         }
@@ -59,15 +60,36 @@ set worst [dict create f_top inf f_bottom 0 kvco 0 swing inf start 0]
 set all_measured $complete
 set start_failed 0
 
-# Sweep 0.2 to 1.0 V, each code in two halves, beside the segment gates' steps
-set tables [bench::run_many [concat [list [bench::gate_job]] {*}[lmap code $sweeps {bench::sweep_jobs $code}]] 3]
-set tables [lassign $tables gates]
-bench::figure gate_settle_ns [expr {[bench::gate_settle $gates] * 1e9}]
-unset gates
-set starts {}
-foreach code $sweeps {
-    set tables [lassign $tables lower upper]
-    set result [bench::sweep_result $code [list $lower $upper]]
+# VCONT where a sweep first reaches a frequency, 0.2 V if it starts below it
+proc edge_vcont {sweep target} {
+    set vcont 0.2
+    foreach {v1 f1} [lrange $sweep 0 end-2] {v2 f2} [lrange $sweep 2 end] {
+        if {$v2 eq ""} {
+            break
+        }
+        if {($f1 - $target) * ($f2 - $target) <= 0 && $f1 != $f2} {
+            return [format %.4f [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]]
+        }
+        if {$f2 > $target} {
+            set vcont $v2
+        }
+    }
+    return [format %.4f $vcont]
+}
+
+# Judge one code's sweep once both halves are in, then queue its enable steps
+# The enable steps run as soon as their VCONT is known, beside the other codes' sweeps.
+proc swept {name table} {
+    global halves worst all_measured starts vdd
+    if {![regexp {^sweep([0-9]+)([ab])$} $name -> code part]} {
+        return {}
+    }
+    dict set halves $code $part $table
+    if {[dict size [dict get $halves $code]] < 2} {
+        return {}
+    }
+    set result [bench::sweep_result $code [list [dict get $halves $code a] [dict get $halves $code b]]]
+    dict unset halves $code
     set sweep {}
     foreach {vcont f swing} [dict get $result points] {
         dict set worst swing [expr {min([dict get $worst swing], $swing)}]
@@ -80,7 +102,7 @@ foreach code $sweeps {
     if {[llength $sweep] < 4} {
         bench::say "code $code gives fewer than two measured sweep points"
         set all_measured 0
-        continue
+        return {}
     }
 
     # Band, KVCO
@@ -94,37 +116,26 @@ foreach code $sweeps {
         bench::say "code $code: f(0.2 V) [format %.1f [expr {[dict get $edges f_top] / 1e6}]] MHz, f(1.0 V) [format %.1f [expr {[dict get $edges f_bottom] / 1e6}]] MHz, KVCO ratio [format %.3f $ratio]"
     }
 
-    # VCONT of each band edge
+    # Enable steps at the VCONT of each band edge
+    set jobs {}
     foreach target {700e6 350e6} {
-        set vcont 0.2
-        foreach {v1 f1} [lrange $sweep 0 end-2] {v2 f2} [lrange $sweep 2 end] {
-            if {$v2 eq ""} {
-                break
-            }
-            if {($f1 - $target) * ($f2 - $target) <= 0 && $f1 != $f2} {
-                set vcont [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
-                break
-            }
-            if {$f2 > $target} {
-                set vcont $v2
-            }
-        }
-        lappend starts [list $code $target [format %.4f $vcont]]
-    }
-}
-
-# Enable steps at the band edges, side by side
-set jobs {}
-foreach start $starts {
-    lassign $start code target vcont
-    set name start[expr {int($target / 1e6)}]_$code
-    set body [bench::fixture $vcont "PWL(0 0 5n 0 5.1n $vdd)" [bench::trim_sources $code]]
-    set control "save v(OUT_I) v(EN) i(VDD)
+        set vcont [edge_vcont $sweep $target]
+        set name start[expr {int($target / 1e6)}]_$code
+        lappend starts [list $code $target $vcont]
+        set body [bench::fixture $vcont "PWL(0 0 5n 0 5.1n $vdd)" [bench::trim_sources $code]]
+        set control "save v(OUT_I) v(EN) i(VDD)
 tran 10p 60n
 wrdata $name.txt v(OUT_I) v(EN) i(VDD)"
-    lappend jobs [list $name [bench::deck "Cavot enable at VCONT $vcont, code $code" $body $control] $name.txt]
+        lappend jobs [list $name [bench::deck "Cavot enable at VCONT $vcont, code $code" $body $control] $name.txt]
+    }
+    return [dict create jobs $jobs]
 }
-set tables [expr {[llength $jobs] ? [bench::run_many $jobs 3] : {}}]
+
+# Sweep 0.2 to 1.0 V, each code in two halves, then the enable steps
+set halves {}
+set starts {}
+set sweep_jobs [concat {*}[lmap code $sweeps {bench::sweep_jobs $code}]]
+set tables [lrange [bench::run_many $sweep_jobs 2 swept] [llength $sweep_jobs] end]
 foreach start $starts data $tables {
     lassign $start code target vcont
     set time [measure::column $data time]

@@ -89,7 +89,7 @@ Second review
      - At fast corners the first code can run above the converter's reach, and lost edges read as slow.
      - high
      - A count below 12 is taken as too fast.
-     - ``tests/logic/cavot_trim_tb.sv`` has a VCO that loses edges above 800 MHz. ``tuning`` prints ``visited_max_mhz``; the swing at the visited codes is not yet a row and stands in ``signoff/pending``.
+     - ``tests/logic/cavot_trim_tb.sv`` has a VCO that loses edges above 800 MHz. ``tuning`` prints ``visited_max_mhz``, and the project's own row visited_swing holds the swing at every code the search visits.
    * - 13
      - The trim-accuracy row tests one window phase, so a landing outside 8% can pass.
      - high
@@ -117,7 +117,7 @@ Review of the first cut
      - The sixteen codes span 1.80 at tt where the load conductance spans 2.74, and ff codes 10 to 15 give no clock.
      - high
      - Cause found by calculation: the segments' channel at L 1 um added half the node capacitance by code 15. The segments are now 0.45 um fingers at L 0.35 um. What remains of the loss is the conductance floor, a fixed part of the base.
-     - The code table of ``search`` and ``tuning`` at every corner.
+     - The codes that ``search`` and ``tuning`` simulate at every corner, which are every code the search can visit or land on; ``make sweep`` runs all sixteen at any corner, outside CI.
    * - 16
      - A fixed tail cannot suit the ss_cold 350 MHz point and ff_cold at code 1000.
      - high
@@ -142,7 +142,7 @@ Review of the first cut
      - ss_cold at 135 MHz at code 1000 counts below 12 and is walked down to 0000.
      - medium
      - The redesigned ring keeps ss_cold far above 250 MHz at code 1000.
-     - The code table of ``search`` at ss_cold.
+     - Code 1000 at ss_cold, the first code that ``search`` simulates there.
    * - 21
      - Two long jobs set CI's wall time.
      - medium

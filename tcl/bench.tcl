@@ -104,7 +104,11 @@ proc bench::cells {} {
 }
 
 # Complete deck: signoff's header and cells, the upper levels, the bench
-proc bench::deck {title body control} {
+# With bypass, ngspice skips a device's evaluation while its terminal voltages hold still.
+# It took a fifth off the search deck and moved the search's frequencies by at most 0.14 % (tt
+# and ss_cold, extracted ring). It moved the start-up time at tt by 0.8 %, and with the sweep's
+# 20 ps step f(1.0 V) at ss_cold by 0.3 %, so only the decks measured with it take it.
+proc bench::deck {title body control {bypass 0}} {
     variable root
     set cells [cells]
     return "$title
@@ -115,7 +119,7 @@ proc bench::deck {title body control} {
 
 $body
 * KLU gave the same waveforms within 7 uV in a sixth less time than the default solver.
-.options klu
+.options klu[expr {$bypass ? " bypass=1" : ""}]
 .control
 set num_threads=1
 set wr_singlescale
@@ -153,93 +157,112 @@ proc bench::run {name text data} {
 
 # Run decks side by side, at most max ngspice processes at once
 # Each job is {name text data}, as bench::run takes them; the tables come back in that order.
-# enough, if given, may stop the rest early (see jobs::run_decks).
-proc bench::run_many {jobs max {enough {}}} {
-    return [jobs::run_decks $jobs $max $enough]
+# follow, if given, may add jobs or stop the rest early (see jobs::run_decks).
+proc bench::run_many {jobs max {follow {}}} {
+    return [jobs::run_decks $jobs $max $follow]
 }
 
-# Frequency of every code at one control voltage
-proc bench::code_frequencies {vcont} {
-    return [dict get [code_table $vcont] frequencies]
-}
-
-# Every code at one control voltage, as a dict of frequencies, OUT_I rising edges and
-# OUT_I swing in each code's window
-proc bench::code_table {vcont} {
-    return [code_result [run_many [code_jobs $vcont] 2]]
-}
-
-# Codes 0 to 7 and 8 to 15 as two jobs, each stepping its codes in one transient
-# The two halves run side by side, because one transient of sixteen codes set the bench's
-# wall time.
-proc bench::code_jobs {vcont} {
-    variable code_hold
-    set vdd [vdd]
-    set jobs {}
-    foreach half {0 1} {
-        set codes {}
-        for {set code [expr {8 * $half}]} {$code < 8 * $half + 8} {incr code} {
-            lappend codes $code
-        }
-        set trim {}
-        foreach bit {0 1 2 3} {
-            set levels {}
-            foreach code $codes {
-                lappend levels [expr {($code >> $bit) & 1 ? $vdd : 0}]
-            }
-            lappend trim [steps $levels $code_hold]
-        }
-        set stop [expr {8 * $code_hold}]
-        set body [fixture $vcont "PWL(0 0 1n 0 1.1n $vdd)" $trim]
-        # A 20 ps step moved no code's frequency by more than 0.05 % against 10 ps (tt,
-        # extracted ring), inside the 0.2 % that a step may cost.
-        set control "save v(OUT_I)
-tran 20p [format %.4gn [expr {$stop * 1e9}]]
-wrdata codes$half.txt v(OUT_I)"
-        lappend jobs [list codes$half [deck "Cavot codes [lindex $codes 0] to [lindex $codes end] at VCONT $vcont" $body $control] codes$half.txt]
+# The codes a search can visit, each measured at one control voltage
+# Starting from code 1000, every code that a count read one high or one low leads to is
+# simulated, so a corner needs about six codes instead of sixteen. Codes are queued as soon
+# as the codes before them are read, beside the independent jobs in others, at most max
+# ngspice runs at once. With stop_dead, the others are stopped once every code the search
+# can reach is simulated and none has a steady clock, since then no code can give one.
+# Returns a dict of frequencies and swings, each a list of sixteen with unmeasured for a code
+# not simulated, and the others' tables, empty where they were stopped.
+proc bench::code_tree {vcont others max {stop_dead 0}} {
+    variable tree
+    set tree [dict create vcont $vcont stop_dead $stop_dead queued {} \
+        frequencies [lrepeat 16 unmeasured] swings [lrepeat 16 unmeasured]]
+    set codes [measure::next_codes [dict get $tree frequencies]]
+    dict set tree queued $codes
+    set jobs [concat $others [lmap code $codes {code_job $vcont $code}]]
+    set tables [run_many $jobs $max [namespace current]::TreeStep]
+    if {[llength [dict get $tree queued]] > 0} {
+        error "bench: codes [dict get $tree queued] were queued and never read"
     }
-    return $jobs
+    return [dict create frequencies [dict get $tree frequencies] \
+        swings [dict get $tree swings] others [lrange $tables 0 [llength $others]-1]]
 }
 
-# Read the two halves
-proc bench::code_result {tables} {
-    variable code_hold
-    set vdd [vdd]
-    set frequencies {}
-    set edges {}
-    set swings {}
-    foreach data $tables half {0 1} {
-        set time [measure::column $data time]
-        set out [measure::column $data v(out_i)]
-        for {set slot 0} {$slot < 8} {incr slot} {
-            set code [expr {8 * $half + $slot}]
-            set from [expr {$slot * $code_hold}]
-            set to [expr {$from + $code_hold}]
-            lappend edges [llength [measure::crossings $time $out [expr {$vdd / 2.0}] rise $from $to]]
+# Read a finished code, then queue the codes it leads to
+proc bench::TreeStep {name table} {
+    variable tree
+    if {![regexp {^code([0-9]+)$} $name -> code]} {
+        return {}
+    }
+    set code [scan $code %d]
+    lassign [code_read $code $table] frequency swing
+    dict set tree frequencies [lreplace [dict get $tree frequencies] $code $code $frequency]
+    dict set tree swings [lreplace [dict get $tree swings] $code $code $swing]
+    set queued [lsearch -all -inline -not -exact -integer [dict get $tree queued] $code]
 
-            # Swing over the second half of the window, after the code has settled
-            lassign [Slice $time $out [expr {$from + $code_hold / 2.0}] $to] part values
-            lappend swings [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $vdd * 100.0}]
-
-            # A code with no steady clock is kept as none; the search's count there is unknown
-            if {[catch {measure::frequency_window $time $out $vdd $from $to} result]} {
-                say "code $code: no steady clock ($result)"
-                lappend frequencies none
-            } else {
-                lappend frequencies [dict get $result frequency]
-            }
+    set next {}
+    foreach code [measure::next_codes [dict get $tree frequencies]] {
+        if {$code ni $queued} {
+            lappend next $code
         }
     }
-    return [dict create frequencies $frequencies edges $edges swings $swings]
+    dict set tree queued [concat $queued $next]
+    if {[llength $next] > 0} {
+        return [dict create jobs [lmap code $next {code_job [dict get $tree vcont] $code}]]
+    }
+    if {[llength $queued] == 0 && [dict get $tree stop_dead]
+            && ![any_clock [dict get $tree frequencies]]} {
+        say "no code the search can reach has a steady clock at VCONT [dict get $tree vcont] V"
+        return {stop 1}
+    }
+    return {}
 }
 
-# Log the code table
+# True when any simulated code has a steady clock
+proc bench::any_clock {frequencies} {
+    return [expr {[lsearch -all -not -regexp $frequencies {^(none|unmeasured)$}] ne ""}]
+}
+
+# One code at one control voltage, from enable
+proc bench::code_job {vcont code} {
+    variable code_hold
+    set vdd [vdd]
+    set body [fixture $vcont "PWL(0 0 1n 0 1.1n $vdd)" [trim_sources $code]]
+    # A 20 ps step moved no code's frequency by more than 0.05 % against 10 ps (tt,
+    # extracted ring), inside the 0.2 % that a step may cost.
+    set control "save v(OUT_I)
+tran 20p [format %.4gn [expr {$code_hold * 1e9}]]
+wrdata code$code.txt v(OUT_I)"
+    return [list code$code [deck "Cavot code $code at VCONT $vcont" $body $control 1] code$code.txt]
+}
+
+# Frequency, or none, and OUT_I swing of one code's run
+proc bench::code_read {code data} {
+    variable code_hold
+    set vdd [vdd]
+    set time [measure::column $data time]
+    set out [measure::column $data v(out_i)]
+
+    # Swing between the settled levels over the second half of the run, after the ring has
+    # started. An output that stays on one side of VDD/2 keeps its peak-to-peak swing.
+    set from [expr {$code_hold / 2.0}]
+    if {[catch {measure::settled_swing_pct $time $out $vdd $from $code_hold} swing]} {
+        lassign [Slice $time $out $from $code_hold] part values
+        set swing [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $vdd * 100.0}]
+    }
+
+    # A code with no steady clock is kept as none; the search's count there is unknown
+    if {[catch {measure::frequency_window $time $out $vdd 0.0 $code_hold} result]} {
+        say "code $code: no steady clock ($result)"
+        return [list none $swing]
+    }
+    return [list [dict get $result frequency] $swing]
+}
+
+# Log the simulated codes
 proc bench::print_codes {frequencies} {
     for {set code 0} {$code < 16} {incr code} {
         set f [lindex $frequencies $code]
         if {$f eq "none"} {
             say "code $code at 0.6 V: no steady clock"
-        } else {
+        } elseif {$f ne "unmeasured"} {
             say "code $code at 0.6 V: [format %.2f [expr {$f / 1e6}]] MHz"
         }
     }
@@ -297,8 +320,10 @@ proc bench::sweep_jobs {code} {
         lassign $half levels holds
         set stop [tcl::mathop::+ {*}$holds]
         set body [fixture [steps $levels $holds] "PWL(0 0 1n 0 1.1n $vdd)" [trim_sources $code]]
+        # A 20 ps step moved the band edges and KVCO by at most 0.1 % against 10 ps (tt and
+        # ss_cold, extracted ring), now that the swing is read from settled levels, not peaks.
         set control "save v(OUT_I) v(OUT_Q)
-tran 10p [format %.6gn [expr {$stop * 1e9}]]
+tran 20p [format %.6gn [expr {$stop * 1e9}]]
 wrdata sweep$code$part.txt v(OUT_I) v(OUT_Q)"
         lappend jobs [list sweep$code$part [deck "Cavot VCONT sweep, code $code, [lindex $levels 0] to [lindex $levels end] V" $body $control] sweep$code$part.txt]
     }

@@ -15,54 +15,33 @@ namespace eval jobs {
 }
 
 # Run decks in the bench folder, at most max ngspice processes at once
-# Each job is {name deck_text data_file}. Returns the wrdata tables in the order of the jobs.
-# After each job that finishes, the command prefix enough (if given) is called with a dict of
-# the finished jobs' names and tables; when it returns true the other jobs are stopped, and
-# each job that did not finish gives an empty table.
-proc jobs::run_decks {jobs max {enough {}}} {
+# Each job is {name deck_text data_file}. Returns the wrdata tables in the order of the jobs,
+# those that follow added after the ones given.
+# After each job that finishes, the command prefix follow (if given) is called with the job's
+# name and table. It returns a dict that may hold jobs, more jobs to queue, and stop, true to
+# stop every other job; each job that did not finish gives an empty table.
+proc jobs::run_decks {jobs max {follow {}}} {
     variable calls
     variable peak
 
-    # Check the arguments
     if {![string is integer -strict $max] || $max < 1} {
         error "jobs: the process count must be a whole number above 0, not \"$max\""
-    }
-    set names {}
-    set files {}
-    foreach job $jobs {
-        if {[llength $job] != 3} {
-            error "jobs: a job is {name deck_text data_file}, not a list of [llength $job]"
-        }
-        lassign $job name text data
-        if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
-            error "jobs: job name \"$name\" must be letters, digits, dots, dashes or underscores"
-        }
-        if {$name in $names} {
-            error "jobs: two jobs are named $name"
-        }
-        if {$data in $files} {
-            error "jobs: two jobs write $data"
-        }
-        lappend names $name
-        lappend files $data
-    }
-    set folder [file normalize [bench::setting DIR]]
-
-    # Write the decks, and drop old data so that a missing file is never an old run's
-    foreach job $jobs {
-        lassign $job name text data
-        set handle [open [file join $folder $name.sp] w]
-        puts -nonewline $handle $text
-        close $handle
-        file delete [file join $folder $data]
     }
 
     # Keep this call's state in its own array, so that calls never share one
     set call [namespace current]::call[incr calls]
     upvar #0 $call state
-    array set state [list folder $folder waiting $names running {} done 0 failures {} \
-        total [llength $names] max $max peak 0 enough $enough finished {} files $files \
-        names $names]
+    array set state [list folder [file normalize [bench::setting DIR]] waiting {} running {} \
+        done 0 failures {} errorcode NONE total 0 max $max peak 0 follow $follow \
+        finished {} files {} names {}]
+    if {[catch {
+        foreach job $jobs {
+            Queue $call $job
+        }
+    } message]} {
+        unset state
+        error $message
+    }
 
     # Start jobs, then wait for exits on the event loop
     Fill $call
@@ -75,26 +54,50 @@ proc jobs::run_decks {jobs max {enough {}}} {
     set peak $state(peak)
     set failures $state(failures)
     set finished $state(finished)
+    set names $state(names)
+    set errorcode $state(errorcode)
     unset state
     if {[llength $failures] > 0} {
-        error "jobs: [join $failures {; }]"
+        return -code error -errorcode $errorcode "jobs: [join $failures {; }]"
     }
 
-    # Read what each job wrote
+    # Finished jobs were read as they ended
     set tables {}
-    foreach job $jobs {
-        lassign $job name text data
-        if {![dict exists $finished $name]} {
+    foreach name $names {
+        if {[dict exists $finished $name]} {
+            lappend tables [dict get $finished $name]
+        } else {
             lappend tables {}
-            continue
         }
-        if {[catch {measure::read_wrdata [file join $folder $data]} table options]} {
-            return -code error -errorcode [dict get $options -errorcode] \
-                "jobs: $name: $table; see [file join $folder $name.log]"
-        }
-        lappend tables $table
     }
     return $tables
+}
+
+# Check one job, write its deck, and put it at the end of the queue
+# Old data is dropped, so that a missing file is never an old run's.
+proc jobs::Queue {call job} {
+    upvar #0 $call state
+    if {[llength $job] != 3} {
+        error "jobs: a job is {name deck_text data_file}, not a list of [llength $job]"
+    }
+    lassign $job name text data
+    if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
+        error "jobs: job name \"$name\" must be letters, digits, dots, dashes or underscores"
+    }
+    if {$name in $state(names)} {
+        error "jobs: two jobs are named $name"
+    }
+    if {$data in $state(files)} {
+        error "jobs: two jobs write $data"
+    }
+    set handle [open [file join $state(folder) $name.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    file delete [file join $state(folder) $data]
+    lappend state(names) $name
+    lappend state(files) $data
+    lappend state(waiting) $name
+    incr state(total)
 }
 
 # Start waiting jobs while fewer than max run
@@ -173,31 +176,51 @@ proc jobs::Read {call name channel log} {
     incr state(done)
 }
 
-# Record a finished job, and stop the rest once the caller has enough
+# Read a finished job's table, and hand it to the caller's follow command
 proc jobs::Judge {call name} {
     upvar #0 $call state
-    dict set state(finished) $name {}
-    if {[llength $state(enough)] == 0} {
+    set data [lindex $state(files) [lsearch -exact $state(names) $name]]
+    set path [file join $state(folder) $data]
+    if {[catch {measure::read_wrdata $path} table options]} {
+        lappend state(failures) "$name: $table; see [file join $state(folder) $name.log]"
+        set state(errorcode) [dict get $options -errorcode]
+        return
+    }
+    dict set state(finished) $name $table
+    if {[llength $state(follow)] == 0} {
         return
     }
 
-    # Read the finished jobs' tables for the caller
-    set tables {}
-    foreach finished [dict keys $state(finished)] {
-        set data [lindex $state(files) [lsearch -exact $state(names) $finished]]
-        if {[catch {measure::read_wrdata [file join $state(folder) $data]} table]} {
-            lappend state(failures) "$finished: $table"
+    if {[catch {uplevel #0 [list {*}$state(follow) $name $table]} answer]} {
+        lappend state(failures) "the check after $name failed: $answer"
+        return
+    }
+    if {[catch {dict size $answer}]} {
+        lappend state(failures) "the check after $name gave \"$answer\", not a dict"
+        return
+    }
+    foreach key [dict keys $answer] {
+        if {$key ni {jobs stop}} {
+            lappend state(failures) "the check after $name gave an unknown key \"$key\""
             return
         }
-        dict set tables $finished $table
     }
-    if {[catch {uplevel #0 [list {*}$state(enough) $tables]} verdict]} {
-        lappend state(failures) "the check after $name failed: $verdict"
-    } elseif {![string is boolean -strict $verdict]} {
-        lappend state(failures) "the check after $name gave \"$verdict\", not true or false"
-    } elseif {$verdict} {
-        bench::say "enough after $name; stopping the other jobs"
-        Stop $call
+    if {[dict exists $answer jobs]} {
+        foreach job [dict get $answer jobs] {
+            if {[catch {Queue $call $job} message]} {
+                lappend state(failures) "a job added after $name: $message"
+                return
+            }
+        }
+    }
+    if {[dict exists $answer stop]} {
+        set stop [dict get $answer stop]
+        if {![string is boolean -strict $stop]} {
+            lappend state(failures) "the check after $name gave stop \"$stop\", not true or false"
+        } elseif {$stop} {
+            bench::say "enough after $name; stopping the other jobs"
+            Stop $call
+        }
     }
 }
 

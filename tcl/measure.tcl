@@ -4,9 +4,9 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_wrdata column crossings frequency frequency_window \
-        last_periods startup_time swing min_swing_pct phase_errors \
+        last_periods startup_time swing min_swing_pct settled_swing_pct phase_errors \
         phase_error_deg mean kvco_segments kvco_ratio band_edges counts \
-        too_fast landing_codes visited_max error_pct worst_code \
+        too_fast landing_codes next_codes visited_max error_pct worst_code \
         worst_error_pct
 
     # Search constants
@@ -327,16 +327,42 @@ proc measure::startup_time {time enable out vdd args} {
 
 # Swing
 
-proc measure::PeakToPeak {time values from to} {
-    set low Inf
-    set high -Inf
+# Distance between the settled high and low levels, each the median of the samples on its
+# side of the mid level. Overshoot and the sample step move it little, where they set a
+# peak-to-peak figure.
+proc measure::settled_swing_pct {time values vdd from to} {
+    Trace $time $values
+    set vdd [Number $vdd VDD]
+    set from [Number $from "window start"]
+    set to [Number $to "window end"]
+    return [expr {[LevelSwing $time $values $from $to [expr {$vdd / 2.0}]] / $vdd * 100.0}]
+}
+
+proc measure::LevelSwing {time values from to level} {
+    set high {}
+    set low {}
     foreach t $time v $values {
         if {$t >= $from && $t <= $to} {
-            set low [expr {min($low, $v)}]
-            set high [expr {max($high, $v)}]
+            if {$v > $level} {
+                lappend high $v
+            } else {
+                lappend low $v
+            }
         }
     }
-    return [expr {$high - $low}]
+    if {[llength $high] == 0 || [llength $low] == 0} {
+        Fail LEVELS "the signal stays on one side of $level V from $from to $to s"
+    }
+    return [expr {[Median $high] - [Median $low]}]
+}
+
+proc measure::Median {values} {
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
 proc measure::swing {time out_i out_q vdd args} {
@@ -344,10 +370,11 @@ proc measure::swing {time out_i out_q vdd args} {
     Trace $time $out_q
     set options [Options {-periods 8} $args]
     set vdd [Number $vdd VDD]
+    set level [expr {$vdd / 2.0}]
     lassign [last_periods $time $out_i $vdd [dict get $options -periods]] from to
     return [dict create \
-        out_i [expr {[PeakToPeak $time $out_i $from $to] / $vdd * 100.0}] \
-        out_q [expr {[PeakToPeak $time $out_q $from $to] / $vdd * 100.0}]]
+        out_i [expr {[LevelSwing $time $out_i $from $to $level] / $vdd * 100.0}] \
+        out_q [expr {[LevelSwing $time $out_q $from $to $level] / $vdd * 100.0}]]
 }
 
 proc measure::min_swing_pct {time out_i out_q vdd args} {
@@ -536,10 +563,28 @@ proc measure::Frequencies {frequencies} {
         Fail ARGUMENT "[llength $frequencies] code frequencies given, 16 are\
             needed"
     }
-    # A code with no steady clock is given as none: its count is unknown
+    # A code with no steady clock is given as none: its count is unknown.
+    # A code that was not simulated is given as unmeasured.
     return [lmap frequency $frequencies {
-        expr {$frequency eq "none" ? "none" : [Number $frequency "code frequency"]}
+        expr {$frequency in {none unmeasured} ? $frequency
+            : [Number $frequency "code frequency"]}
     }]
+}
+
+# Codes that can follow the count at a trial code
+proc measure::Decisions {frequencies trial bit} {
+    set frequency [lindex $frequencies $trial]
+    if {$frequency eq "unmeasured"} {
+        Fail UNMEASURED "code $trial, which the search visits, was not simulated"
+    }
+    if {$frequency eq "none"} {
+        # Either decision can follow an unknown count
+        return [list [expr {$trial & ~(1 << $bit)}] $trial]
+    }
+    set decisions [lmap count [counts $frequency] {
+        expr {[too_fast $count] ? $trial & ~(1 << $bit) : $trial}
+    }]
+    return [lsort -unique -integer $decisions]
 }
 
 # Follow every count a window phase can give, as a list of final code and
@@ -550,20 +595,34 @@ proc measure::SearchPaths {frequencies code bit measured} {
     }
     set trial [expr {$code | (1 << $bit)}]
     set paths {}
-    set frequency [lindex $frequencies $trial]
-    if {$frequency eq "none"} {
-        # Either decision can follow an unknown count
-        set decisions [list $trial [expr {$trial & ~(1 << $bit)}]]
-    } else {
-        set decisions [lmap count [counts $frequency] {
-            expr {[too_fast $count] ? $trial & ~(1 << $bit) : $trial}
-        }]
-    }
-    foreach next [lsort -unique -integer $decisions] {
+    foreach next [Decisions $frequencies $trial $bit] {
         lappend paths {*}[SearchPaths $frequencies $next [expr {$bit - 1}] \
             [linsert $measured end $trial]]
     }
     return $paths
+}
+
+# Unmeasured codes that the search reaches through the measured ones
+# A table whose every visited code is measured gives an empty list.
+proc measure::next_codes {frequencies} {
+    set frequencies [Frequencies $frequencies]
+    set next [NextCodes $frequencies 8 3]
+    return [lsort -unique -integer $next]
+}
+
+proc measure::NextCodes {frequencies code bit} {
+    set trial [expr {$bit < 0 ? $code : $code | (1 << $bit)}]
+    if {[lindex $frequencies $trial] eq "unmeasured"} {
+        return $trial
+    }
+    if {$bit < 0} {
+        return {}
+    }
+    set next {}
+    foreach code [Decisions $frequencies $trial $bit] {
+        lappend next {*}[NextCodes $frequencies $code [expr {$bit - 1}]]
+    }
+    return $next
 }
 
 proc measure::landing_codes {frequencies} {
@@ -577,6 +636,9 @@ proc measure::visited_max {frequencies} {
     set highest 0.0
     foreach path [SearchPaths $frequencies 8 3 {}] {
         foreach code [lindex $path 1] {
+            if {[lindex $frequencies $code] eq "unmeasured"} {
+                Fail UNMEASURED "code $code, which the search visits, was not simulated"
+            }
             if {[lindex $frequencies $code] eq "none"} {
                 Fail UNKNOWN "code $code, which the search visits, has no steady clock"
             }
@@ -601,6 +663,9 @@ proc measure::worst_code {frequencies codes} {
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 0 || $code > 15} {
             Fail ARGUMENT "code $code is not between 0 and 15"
+        }
+        if {[lindex $frequencies $code] eq "unmeasured"} {
+            Fail UNMEASURED "code $code, on which the search can land, was not simulated"
         }
         if {[lindex $frequencies $code] eq "none"} {
             Fail UNKNOWN "code $code, on which the search can land, has no steady clock"
@@ -636,13 +701,14 @@ proc measure::visited_codes {frequencies} {
 }
 
 # Largest step between neighbouring codes, in percent of the lower code's frequency
+# Pairs with a code that has no clock or was not simulated are passed over.
 proc measure::max_step_pct {frequencies} {
     set frequencies [Frequencies $frequencies]
     set largest {}
     for {set code 0} {$code < 15} {incr code} {
         set low [lindex $frequencies $code]
         set high [lindex $frequencies $code+1]
-        if {$low eq "none" || $high eq "none"} {
+        if {$low in {none unmeasured} || $high in {none unmeasured}} {
             continue
         }
         set step [expr {abs($high / $low - 1.0) * 100.0}]
@@ -651,7 +717,7 @@ proc measure::max_step_pct {frequencies} {
         }
     }
     if {$largest eq {}} {
-        Fail UNKNOWN "no two neighbouring codes both have a steady clock"
+        Fail UNKNOWN "no two neighbouring codes both have a measured steady clock"
     }
     return $largest
 }

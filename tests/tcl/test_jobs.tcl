@@ -195,10 +195,10 @@ wrdata $name.txt v(OUT)"
     return [list $name [small_deck "RC charge at a 1 ps step" $circuit $control] $name.txt]
 }
 
-test jobs_enough_stops_the_rest {
-    in_run_folder enough {
-        set check [list apply {{tables} {
-            return [dict exists $tables quick]
+test jobs_follow_stops_the_rest {
+    in_run_folder follow_stop {
+        set check [list apply {{name table} {
+            return [dict create stop [expr {$name eq "quick"}]]
         }}]
         set tables [bench::run_many [list [divider_job quick 1k] [long_job long]] 2 $check]
         expect_equal [llength $tables] 2 tables
@@ -207,23 +207,50 @@ test jobs_enough_stops_the_rest {
     }
 }
 
-test jobs_enough_false_runs_all {
-    in_run_folder enough_false {
+test jobs_follow_false_runs_all {
+    in_run_folder follow_false {
         set tables [bench::run_many [list [divider_job first 1k] [divider_job second 3k]] 1 \
-            [list apply {{tables} {return 0}}]]
+            [list apply {{name table} {return {stop 0}}}]]
         expect_divider [lindex $tables 1] 3e3 "second output"
     }
 }
 
-test jobs_enough_errors_fail {
-    in_run_folder enough_error {
+test jobs_follow_adds_jobs {
+    # Each divider adds the next with a larger lower resistor, up to three
+    in_run_folder follow_add {
+        set check [list apply {{name table} {
+            expect_divider $table [dict get {one 1e3 two 2e3 three 3e3} $name] "$name output"
+            if {$name eq "one"} {
+                return [dict create jobs [list [divider_job two 2k]]]
+            }
+            if {$name eq "two"} {
+                return [dict create jobs [list [divider_job three 3k]]]
+            }
+            return {}
+        }}]
+        set tables [bench::run_many [list [divider_job one 1k]] 2 $check]
+        expect_equal [llength $tables] 3 tables
+        expect_divider [lindex $tables 2] 3e3 "added last"
+    }
+}
+
+test jobs_follow_errors_fail {
+    in_run_folder follow_error {
         expect_failure {the check after quick failed: no table} {
             bench::run_many [list [divider_job quick 1k] [long_job slow]] 2 \
-                [list apply {{tables} {error "no table"}}]
+                [list apply {{name table} {error "no table"}}]
         }
-        expect_failure {gave "maybe", not true or false} {
+        expect_failure {gave stop "maybe", not true or false} {
             bench::run_many [list [divider_job again 1k] [long_job slower]] 2 \
-                [list apply {{tables} {return maybe}}]
+                [list apply {{name table} {return {stop maybe}}}]
+        }
+        expect_failure {gave an unknown key "halt"} {
+            bench::run_many [list [divider_job third 1k] [long_job slowest]] 2 \
+                [list apply {{name table} {return {halt 1}}}]
+        }
+        expect_failure {a job added after fourth: jobs: two jobs are named fourth} {
+            bench::run_many [list [divider_job fourth 1k]] 2 \
+                [list apply {{name table} {return [dict create jobs [list [divider_job fourth 2k]]]}}]
         }
     }
 }

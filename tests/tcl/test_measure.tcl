@@ -263,6 +263,51 @@ test swing_too_few_periods {
     }
 }
 
+# Clock of 2 ns period from 0.1 to 1.7 V with 100 ps edges, whose each edge overshoots
+# by 0.3 V for 60 ps, sampled every step seconds; OUT_Q is the same clock
+proc overshoot_clock {step} {
+    set time {}
+    set out {}
+    for {set index 0} {$index * $step <= 24e-9} {incr index} {
+        set t [expr {$index * $step}]
+        set phase [expr {fmod($t, 2e-9)}]
+        if {$phase < 0.1e-9} {
+            set v [expr {0.1 + 1.6 * $phase / 0.1e-9}]
+        } elseif {$phase < 0.16e-9} {
+            set v 2.0
+        } elseif {$phase < 1.0e-9} {
+            set v 1.7
+        } elseif {$phase < 1.1e-9} {
+            set v [expr {1.7 - 1.6 * ($phase - 1.0e-9) / 0.1e-9}]
+        } elseif {$phase < 1.16e-9} {
+            set v -0.2
+        } else {
+            set v 0.1
+        }
+        lappend time $t
+        lappend out $v
+    }
+    return [list $time $out]
+}
+
+test swing_settled_levels {
+    # The overshoot is passed over, and a step twice as long gives the same swing
+    global vdd
+    foreach step {10e-12 20e-12} {
+        lassign [overshoot_clock $step] time out
+        expect_near [measure::min_swing_pct $time $out $out $vdd] [expr {1.6 / 1.8 * 100}] 1e-9 \
+            "swing at a $step s step"
+    }
+    lassign [overshoot_clock 10e-12] time out
+    expect_near [measure::settled_swing_pct $time $out $vdd 4e-9 20e-9] [expr {1.6 / 1.8 * 100}] \
+        1e-9 "settled swing in a window"
+    expect_error LEVELS {measure::settled_swing_pct $time [lmap v $out {expr {$v + 1.5}}] $vdd 0 20e-9}
+    expect_error ARGUMENT {measure::settled_swing_pct $time $out garbled 0 20e-9}
+    expect_error LEVELS {
+        measure::min_swing_pct $time $out [lmap v $out {expr {$v * 0.1}}] $vdd
+    }
+}
+
 # Quadrature phase
 
 proc phase_case {name} {
@@ -478,6 +523,72 @@ test max_step_either_end {
     expect_near [measure::max_step_pct $table] 10.0 1e-9 "unknown code skipped"
     expect_error UNKNOWN {measure::max_step_pct [concat 10e6 [lrepeat 15 none]]}
     expect_error ARGUMENT {measure::max_step_pct [concat [lrepeat 15 500e6] garbled]}
+}
+
+# Fill a table code by code as the search tree asks, from a complete one
+proc grow_table {complete} {
+    set table [lrepeat 16 unmeasured]
+    set rounds 0
+    while {[llength [set next [measure::next_codes $table]]] > 0} {
+        foreach code $next {
+            lset table $code [lindex $complete $code]
+        }
+        incr rounds
+    }
+    return [list $table $rounds]
+}
+
+test next_codes_first_code {
+    expect_equal [measure::next_codes [lrepeat 16 unmeasured]] 8 "first code"
+    # Code 1000 reads 33 or 34, so both 1100 and 0100 follow
+    set table [lrepeat 16 unmeasured]
+    lset table 8 [expr {33.5 * 15.625e6}]
+    expect_equal [measure::next_codes $table] {4 12} "second codes"
+    expect_error UNMEASURED {measure::landing_codes $table}
+    expect_error UNMEASURED {measure::visited_max $table}
+    expect_error ARGUMENT {measure::next_codes [lrepeat 15 unmeasured]}
+    expect_error ARGUMENT {measure::next_codes [concat garbled [lrepeat 15 unmeasured]]}
+}
+
+test next_codes_grow_to_visited {
+    # Growing the table reaches exactly the visited codes, and the same landing codes
+    foreach counts {
+        {10 12 14 16 18 20 22 24 33.5 36 38 40 42 44 46 48}
+        {20 21.5 23 24.5 26 27.5 29 30.5 32 33.5 35 36.5 38 39.5 41 42.5}
+        {10 12 14 16 25 30 33.2 36 33.5 35 36 38 40 42 44 46}
+    } {
+        set complete [code_table $counts]
+        lassign [grow_table $complete] table rounds
+        set measured {}
+        for {set code 0} {$code < 16} {incr code} {
+            if {[lindex $table $code] ne "unmeasured"} {
+                lappend measured $code
+            }
+        }
+        expect_equal $measured [measure::visited_codes $complete] "measured codes"
+        expect_equal [measure::landing_codes $table] [measure::landing_codes $complete] "landing codes"
+        if {$rounds > 5} {
+            error "$rounds rounds, at most 5 are needed"
+        }
+    }
+}
+
+test next_codes_dead_ring_needs_all {
+    # With no clock anywhere, either decision follows every count, so every code is simulated
+    lassign [grow_table [lrepeat 16 none]] table rounds
+    expect_equal [lsearch -all -exact $table unmeasured] {} "unmeasured codes"
+    expect_equal $rounds 5 rounds
+}
+
+test max_step_skips_unmeasured {
+    set table [lrepeat 16 unmeasured]
+    lset table 4 400e6
+    lset table 5 440e6
+    lset table 6 460e6
+    lset table 8 600e6
+    expect_near [measure::max_step_pct $table] 10.0 1e-9 "measured neighbours"
+    lset table 5 unmeasured
+    expect_error UNKNOWN {measure::max_step_pct $table}
 }
 
 test landing_bad_table {
