@@ -51,7 +51,7 @@ XTB3 TL3 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
 set control "save v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)
 tran 20p [format %.6gn [expr {$stop * 1e9}]]
 wrdata search.txt v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)"
-set search [list search [bench::deck "Cavot search at VCONT 0.6 V" $body $control 1] search.txt]
+set search [list search [bench::deck "Cavot search at VCONT 0.6 V" $body $control] search.txt]
 
 # The codes the search can visit at 0.6 V, beside the search
 # A ring whose OUT_I has no steady clock at any code the search can reach gives none whatever

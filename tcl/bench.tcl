@@ -104,11 +104,7 @@ proc bench::cells {} {
 }
 
 # Complete deck: signoff's header and cells, the upper levels, the bench
-# With bypass, ngspice skips a device's evaluation while its terminal voltages hold still.
-# It took a fifth off the search deck and moved the search's frequencies by at most 0.14 % (tt
-# and ss_cold, extracted ring). It moved the start-up time at tt by 0.8 %, and with the sweep's
-# 20 ps step f(1.0 V) at ss_cold by 0.3 %, so only the decks measured with it take it.
-proc bench::deck {title body control {bypass 0}} {
+proc bench::deck {title body control} {
     variable root
     set cells [cells]
     return "$title
@@ -119,7 +115,9 @@ proc bench::deck {title body control {bypass 0}} {
 
 $body
 * KLU gave the same waveforms within 7 uV in a sixth less time than the default solver.
-.options klu[expr {$bypass ? " bypass=1" : ""}]
+* Device bypass is left off: at ff and -40 C it let the search deck's operating point
+* converge to a false solution with the trim buffers at mid-rail.
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -230,7 +228,7 @@ proc bench::code_job {vcont code} {
     set control "save v(OUT_I)
 tran 20p [format %.4gn [expr {$code_hold * 1e9}]]
 wrdata code$code.txt v(OUT_I)"
-    return [list code$code [deck "Cavot code $code at VCONT $vcont" $body $control 1] code$code.txt]
+    return [list code$code [deck "Cavot code $code at VCONT $vcont" $body $control] code$code.txt]
 }
 
 # Frequency, or none, and OUT_I swing of one code's run

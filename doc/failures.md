@@ -202,6 +202,19 @@ These changes were made:
 The clean-clone CI run of commit 26c0e6c then took 36 min 57 s and 227 CPU-minutes, still over budget. signoff ran the five tuning jobs and three search jobs first, one a core, while each ran up to three ngspice processes, so the load stood near 14 on 8 cores and the tuning jobs took 14.6 to 21.9 minutes; the search jobs at ff_cold and ff_hot began only after 14.6 and 15.0 minutes and ended the spec group at 35 minutes. The planted circuit fault took 1.8 minutes, down from 14.5. The run of commit abd91e2, after a tidy-up of the bench code, took 37 min 1 s and 230 CPU-minutes with the same figures.
 In the split sweep the gate settling at tt read 0.55 ns where the single transient read 0.01 ns: the segment gate lags VCONT by up to 2.01 mV in the 0.95 to 1.0 V step, right at the 2 mV band of the measurement, so the figure flips between the first time point and the end of the lag. Both are far inside the 5 ns row.
 
+## CI time left no room for the model, the logic bench and the flow
+
+The clean-clone run of commit ae19d06 took 33 min 52 s and 204 CPU-minutes on 8 cores, and 108 min 41 s held to 2 cores, 11 minutes inside CI's limit before the model, the logic bench and the flow are added.
+Over a third of it went to the two sixteen-code tables that every corner simulated, once in each bench, and a quarter to the five d_cosim searches.
+Single runs at tt on the extracted ring (`signoff sim`) gave 11 min 35 s and 15.0 CPU-minutes for the search bench, 11.4 minutes of them in its d_cosim transient.
+These changes were made, each measured on the extracted ring:
+- The search and tuning benches simulate only the codes that the search can visit or land on. A code is queued as soon as the codes before it are read, each as a 60 ns transient from enable. At tt that is 1000, 0100, 0110 and 0101, and at ss_cold 1000, 1100, 1110 and 1111; a ring with no clock still needs all sixteen. `max_step_pct` now covers the neighbouring codes that the search visits, 6.60 % at tt, where the sixteen codes gave 9.10 % at codes that the search at tt does not reach.
+- The swing of `function_span` and `visited_swing` is read between the settled high and low levels, each the median of the samples on its side of VDD/2, so it depends neither on the step nor on the outputs' overshoot: 99.99 % at tt where the peaks gave 103.5 %.
+- The VCONT sweep runs at 20 ps instead of 10 ps. Against 10 ps, f(0.2 V) moved from 673.27 to 672.94 MHz at tt and from 878.14 to 877.46 MHz at ss_cold, f(1.0 V) by at most 0.01 %, the KVCO ratio by at most 0.1 %, start-up and supply current by at most 0.01 %, and the smallest swing by 0.03 %.
+- ngspice's device bypass was tried and is not kept. In single runs it took a fifth off the search deck (8 min 57 s instead of 11 min 34 s at tt, with the same code and VALID, the frequency after DONE 508.75 against 508.16 MHz and the untrimmed frequency 0.14 % apart; 8.6 against 11 minutes at ss_cold, 494.55 against 493.92 MHz). But it moved the start-up time at tt by 0.8 %, and with the 20 ps step f(1.0 V) at ss_cold by 0.3 % and the KVCO ratio by 0.4 %, and in the clean-clone CI run of commit df8aef9 it let the operating point of the ff_cold search deck converge to a false solution, with VCO_TAP at 0.96 V and the trim buffers at mid-rail, so the search bench failed its check that VCO_TAP is low before EN rises. Without bypass the same deck's operating point is sound.
+- The tuning bench times the segment gates beside the code transients and starts each code's enable steps as soon as that code's sweep is read. It runs at most two ngspice processes and the search bench three, so that the machine is less crowded while signoff runs one job a core. With the codes cut and the sweep at 20 ps, the tuning bench took 3 min 18 s and 6.1 CPU-minutes at tt (with at most three processes), against 4 min 34 s and 8.7 CPU-minutes with the sweep at 10 ps.
+The search transient itself was not shortened. At 40 ps it took 11 min 48 s against 11 min 34 s at 20 ps, because its time points are not set by the step bound: over the first 300 ns of the search deck, ngspice took 21,295 time points and rejected 3,299, against 15,137 and 2 for the same deck without its XSPICE parts. A deck with only RST_N and START on the bridge, and nothing on the tap, still had 2,701 rejections, and the bridge's delays, hysteresis, trtol and itl4 changed nothing, so the cause lies in how ngspice steps with XSPICE instances present and was not found.
+
 ## Ring too slow at the ss corners once drawn
 
 With the drawn ring (about 79 fF of wiring a node), code 15 reached only 444.6 MHz at ss_cold and 437.4 MHz at ss_hot at VCONT 0.6 V, 11.1 and 12.5 % below 500 MHz, while tt ran its codes from 309.6 to 703.6 MHz and ff_cold landed on code 0001 at 0.97 %.
