@@ -66,7 +66,7 @@ proc no_clock {table reason} {
     exit 0
 }
 
-if {[catch {bench::code_tree 0.6 [list $search] 3 1} table]} {
+if {[catch {bench::code_tree 0.6 [list $search] 2 1} table]} {
     set failure $table
     set table [bench::code_tree 0.6 {} 2]
     if {![bench::any_clock [dict get $table frequencies]]} {
