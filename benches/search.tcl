@@ -46,12 +46,14 @@ XTB3 TL3 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
 "
 # A 20 ps step moved the frequency after DONE by 0.025 % and the untrimmed one by 0.03 %
 # against 10 ps (tt, extracted ring), with the same code, inside the 0.2 % a step may cost.
-# A 40 ps step took as long, because the logic's events and not the step bound set the time
-# points here.
+# ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, which nearly doubled the time
+# points here and made a 40 ps step no faster. xtrtol keeps the 7 of every other deck; with it
+# and bypass the frequencies moved by at most 0.1 % (tt and ff_cold, extracted ring).
 set control "save v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)
+set xtrtol=7
 tran 20p [format %.6gn [expr {$stop * 1e9}]]
 wrdata search.txt v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)"
-set search [list search [bench::deck "Cavot search at VCONT 0.6 V" $body $control] search.txt]
+set search [list search [bench::deck "Cavot search at VCONT 0.6 V" $body $control 1] search.txt]
 
 # The codes the search can visit at 0.6 V, beside the search
 # A ring whose OUT_I has no steady clock at any code the search can reach gives none whatever
@@ -66,7 +68,7 @@ proc no_clock {table reason} {
     exit 0
 }
 
-if {[catch {bench::code_tree 0.6 [list $search] 2 1} table]} {
+if {[catch {bench::code_tree 0.6 [list $search] 3 1} table]} {
     set failure $table
     set table [bench::code_tree 0.6 {} 2]
     if {![bench::any_clock [dict get $table frequencies]]} {

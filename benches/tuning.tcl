@@ -5,10 +5,10 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 set vdd [bench::vdd]
 set half [expr {$vdd / 2.0}]
 
-# The segment gates' steps, then the codes the search can visit
-# One ngspice run at a time, because signoff already runs one job a core: with two a job, the
-# crowded machine took more CPU time for the same runs.
-set table [bench::code_tree 0.6 [list [bench::gate_job]] 1]
+# Codes the search can visit, beside the segment gates' steps
+# At most two ngspice runs at once, because signoff already runs one job a core. One at a time
+# made the jobs longer and the whole CI run no shorter.
+set table [bench::code_tree 0.6 [list [bench::gate_job]] 2]
 bench::figure gate_settle_ns [expr {[bench::gate_settle [lindex [dict get $table others] 0]] * 1e9}]
 set frequencies [dict get $table frequencies]
 bench::print_codes $frequencies
@@ -80,6 +80,7 @@ proc edge_vcont {sweep target} {
 }
 
 # Judge one code's sweep once both halves are in, then queue its enable steps
+# The enable steps run as soon as their VCONT is known, beside the other codes' sweeps.
 proc swept {name table} {
     global halves worst all_measured starts vdd
     if {![regexp {^sweep([0-9]+)([ab])$} $name -> code part]} {
@@ -136,7 +137,7 @@ wrdata $name.txt v(OUT_I) v(EN) i(VDD)"
 set halves {}
 set starts {}
 set sweep_jobs [concat {*}[lmap code $sweeps {bench::sweep_jobs $code}]]
-set tables [lrange [bench::run_many $sweep_jobs 1 swept] [llength $sweep_jobs] end]
+set tables [lrange [bench::run_many $sweep_jobs 2 swept] [llength $sweep_jobs] end]
 foreach start $starts data $tables {
     lassign $start code target vcont
     set time [measure::column $data time]

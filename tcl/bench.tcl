@@ -104,7 +104,11 @@ proc bench::cells {} {
 }
 
 # Complete deck: signoff's header and cells, the upper levels, the bench
-proc bench::deck {title body control} {
+# With bypass, ngspice skips a device's evaluation while its terminal voltages hold still, which
+# took a fifth off the search deck alone and far more on a crowded CI machine. It moved the
+# start-up time and, with the sweep's step, f(1.0 V) at ss_cold by more than 0.2 %, so only the
+# search and code decks, whose frequencies it moved by at most 0.13 %, take it.
+proc bench::deck {title body control {bypass 0}} {
     variable root
     set cells [cells]
     return "$title
@@ -115,9 +119,9 @@ proc bench::deck {title body control} {
 
 $body
 * KLU gave the same waveforms within 7 uV in a sixth less time than the default solver.
-* Device bypass is left off: at ff and -40 C it let the search deck's operating point
-* converge to a false solution with the trim buffers at mid-rail.
-.options klu
+* With bypass, gmin stepping gave the ff -40 C search deck a false operating point with OUT_I
+* at mid-rail, so the operating point is found by source stepping instead.
+.options klu[expr {$bypass ? " bypass=1 gminsteps=0" : ""}]
 .control
 set num_threads=1
 set wr_singlescale
@@ -228,7 +232,7 @@ proc bench::code_job {vcont code} {
     set control "save v(OUT_I)
 tran 20p [format %.4gn [expr {$code_hold * 1e9}]]
 wrdata code$code.txt v(OUT_I)"
-    return [list code$code [deck "Cavot code $code at VCONT $vcont" $body $control] code$code.txt]
+    return [list code$code [deck "Cavot code $code at VCONT $vcont" $body $control 1] code$code.txt]
 }
 
 # Frequency, or none, and OUT_I swing of one code's run
