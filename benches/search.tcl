@@ -46,9 +46,9 @@ XTB3 TL3 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
 "
 # A 20 ps step moved the frequency after DONE by 0.025 % and the untrimmed one by 0.03 %
 # against 10 ps (tt, extracted ring), with the same code, inside the 0.2 % a step may cost.
-# ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, which nearly doubled the time
-# points here and made a 40 ps step no faster. xtrtol keeps the 7 of every other deck; with it
-# and bypass the frequencies moved by at most 0.1 % (tt and ff_cold, extracted ring).
+# ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, which added up to two thirds
+# more time points here and made a 40 ps step no faster. xtrtol keeps the 7 of every other deck;
+# with it and bypass the frequencies moved by at most 0.1 % (tt and ff_cold, extracted ring).
 set control "save v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)
 set xtrtol=7
 tran 20p [format %.6gn [expr {$stop * 1e9}]]

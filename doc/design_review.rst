@@ -146,7 +146,7 @@ Review of the first cut
    * - 21
      - Two long jobs set CI's wall time.
      - medium
-     - The code table runs as two transients beside the d_cosim search, the tuning bench's sweep runs as two halves beside the segment gates' transient, the quadrature bench aims VCONT from one probe transient, every deck uses KLU, the search stops on a ring with no clock at any code, and each transient's step was chosen by measurement (doc/failures.md). Still over budget: the clean-clone run of commit abd91e2 took 37 min 1 s and 230 CPU-minutes (51 min 32 s and 286 before), and its search and tuning jobs took 15.8 to 25.5 minutes each, because each job runs up to three ngspice processes while signoff runs one job a core.
+     - The search and tuning benches simulate only the codes the search can visit or land on, each queued once the codes before it are read; the sweep runs at 20 ps with the swing read from settled levels; the search deck runs with device bypass and a trtol of 7, which ngspice otherwise cuts to 1 for XSPICE devices; every deck uses KLU, and each setting was chosen by measurement (doc/failures.md). The clean-clone run of commit 742d39f took 24 min 37 s and 155 CPU-minutes (33 min 52 s and 204 for ae19d06). Its search and tuning jobs still took 9.7 to 14.9 minutes, because signoff runs one job a core and each bench runs up to three ngspice processes; that stands in signoff/pending.
      - ``.ci/run`` prints its wall time, and the README records it.
    * - 22
      - Block testbenches ran without the kit's compatibility mode, and benches typed the kit's path.

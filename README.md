@@ -19,33 +19,36 @@ After that, VCONT belongs to the PLL loop.
 ## Results
 
 The ring is drawn (`layout/cavot_ring.tcl`). Each cell of the table gives the figure of the whole circuit with the extracted ring (capacitance only) and, in parentheses, the same with the ring's schematic; the other blocks are schematics with junction areas and estimated wire loads in both.
-The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 26c0e6c on 2026-12-26; the CI run of commit abd91e2, whose changes are to bench code only, gave the same figures to the printed digits.
-The schematic figures come from `signoff sim signoff/cavot.toml search tuning quadrature --schematic` on commit 891554d, whose netlists differ from 26c0e6c only in the trim driver's pass PMOS (0.75 um there, 0.6 um now), which moves the segment gate settling and nothing else by more than the leakage of a few tenths of a microampere into VCONT.
+The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 742d39f on 2026-12-26.
+The schematic figures come from `signoff sim signoff/cavot.toml search tuning quadrature --schematic` on commit 891554d, whose netlists differ from 742d39f only in the trim driver's pass PMOS (0.75 um there, 0.6 um now), which moves the segment gate settling and nothing else by more than the leakage of a few tenths of a microampere into VCONT.
+The benches changed between the two runs. In the extracted column the swing is read between the settled high and low levels and the largest step covers the neighbouring codes that the search visits, while the schematic column gives the swing from peak to peak and the largest step over all sixteen codes; the extracted run also used a 20 ps sweep and device bypass in the search (doc/failures.md).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| trim error at VCONT 0.6 V | at most 8 % | 1.63 % (5.87 %) | 1.24 % (0.59 %) | 3.67 % (5.65 %) | 2.45 % (34.25 %) | 3.97 % (21.66 %) |
+| trim error at VCONT 0.6 V | at most 8 % | 1.69 % (5.87 %) | 1.16 % (0.59 %) | 3.62 % (5.65 %) | 2.35 % (34.25 %) | 3.93 % (21.66 %) |
 | code after the search |  | 0101 (0001) | 1111 (1000) | 1111 (0111) | 0000 (0000) | 0010 (0000) |
+| codes the search can land on |  | 0101 | 1111 | 1111 | 0000 | 0001, 0010 |
 | VALID |  | 1 (1) | 1 (1) | 1 (1) | 1 (0) | 1 (0) |
-| untrimmed, code 1000 | reported | +19.0 % (+64.5 %) | -32.4 % (+0.6 %) | -26.4 % (+5.7 %) | +76.9 % (+140.1 %) | +45.2 % (+98.5 %) |
-| largest step between codes | reported | 9.10 % (8.72 %) | 7.53 % (9.01 %) | 4.83 % (5.13 %) | 12.64 % (12.40 %) | 8.65 % (8.57 %) |
-| band top, f at VCONT 0.2 V | at least 700 MHz | 673.3 MHz (617.7 MHz) | 878.1 MHz (955.1 MHz) | 720.2 MHz (741.8 MHz) | 597.4 MHz (817.0 MHz) | 559.5 MHz (698.4 MHz) |
-| band bottom, f at VCONT 1.0 V | at most 350 MHz | 313.0 MHz (402.3 MHz) | 214.5 MHz (310.3 MHz) | 257.6 MHz (354.7 MHz) | 339.9 MHz (473.6 MHz) | 409.0 MHz (508.0 MHz) |
-| KVCO max/min over 350 to 700 MHz | at most 3.0 | 1.63 (2.83) | 1.59 (4.36) | 1.39 (4.18) | 2.05 (1.31) | 1.47 (1.39) |
+| untrimmed, code 1000 | reported | +19.1 % (+64.5 %) | -32.3 % (+0.6 %) | -26.4 % (+5.7 %) | +77.0 % (+140.1 %) | +45.2 % (+98.5 %) |
+| largest step between codes | reported | 6.60 % (8.72 %) | 4.05 % (9.01 %) | 3.28 % (5.13 %) | 12.70 % (12.40 %) | 7.82 % (8.57 %) |
+| band top, f at VCONT 0.2 V | at least 700 MHz | 672.9 MHz (617.7 MHz) | 877.5 MHz (955.1 MHz) | 719.9 MHz (741.8 MHz) | 597.1 MHz (817.0 MHz) | 559.3 MHz (698.4 MHz) |
+| band bottom, f at VCONT 1.0 V | at most 350 MHz | 313.0 MHz (402.3 MHz) | 214.5 MHz (310.3 MHz) | 257.6 MHz (354.7 MHz) | 339.8 MHz (473.6 MHz) | 408.9 MHz (508.0 MHz) |
+| KVCO max/min over 350 to 700 MHz | at most 3.0 | 1.63 (2.83) | 1.59 (4.36) | 1.39 (4.18) | 2.04 (1.31) | 1.46 (1.39) |
 | start-up at the band edges | at most 20 ns | 6.07 ns (6.54 ns) | 8.94 ns (5.85 ns) | 10.42 ns (5.27 ns) | 4.85 ns (5.46 ns) | 5.38 ns (4.10 ns) |
-| output swing over VCONT 0.2 to 1.0 V | at least 90 % | 103.5 % (103.4 %) | 105.3 % (105.4 %) | 104.0 % (104.1 %) | 102.5 % (102.6 %) | 102.0 % (102.2 %) |
-| OUT_I swing at every visited code | at least 90 % | 102.7 % (102.7 %) | 104.2 % (104.2 %) | 103.4 % (103.4 %) | 102.0 % (102.3 %) | 101.8 % (102.0 %) |
+| output swing over VCONT 0.2 to 1.0 V | at least 90 % | 99.99 % (103.4 %) | 99.79 % (105.4 %) | 99.91 % (104.1 %) | 100.00 % (102.6 %) | 99.99 % (102.2 %) |
+| OUT_I swing at every visited code | at least 90 % | 99.99 % (102.7 %) | 99.99 % (104.2 %) | 99.99 % (103.4 %) | 99.99 % (102.3 %) | 99.99 % (102.0 %) |
 | segment gate settling | at most 5 ns | 0.01 ns (0.01 ns) | 4.49 ns (4.21 ns) | 2.88 ns (3.06 ns) | 0.01 ns (0.01 ns) | 0.01 ns (0.01 ns) |
-| supply current at 700 MHz | at most 5 mA (tt) | 4.51 mA (4.47 mA) | 4.31 mA (4.29 mA) | 4.33 mA (4.24 mA) | 4.62 mA (4.65 mA) | 4.71 mA (4.71 mA) |
+| supply current at 700 MHz | at most 5 mA (tt) | 4.51 mA (4.47 mA) | 4.31 mA (4.29 mA) | 4.34 mA (4.24 mA) | 4.62 mA (4.65 mA) | 4.71 mA (4.71 mA) |
 | quadrature, worst of 30 seeds | at most 4 deg | 3.92 deg (3.52 deg) | | | | |
 | quadrature sigma, rising / falling | stretch, at most 1.25 deg | 1.97 / 1.66 deg (1.45 / 1.24 deg) | | | | |
 
 The schematic ring carries none of the extracted ring's wiring (about 79 fF a node), so it runs 30 to 60 % faster: its codes are too fast for the trim at the ff corners (code 0000 at 34 and 22 % above 500 MHz, VALID low), and the node capacitance was set on the extracted ring.
 The band top misses at tt, ff_cold and ff_hot, and the band bottom at ff_hot, stand in `signoff/pending` with their attempts; every other row is met at every corner on the extracted ring.
-The untrimmed spread at code 1000, ff_cold over ss_cold, is 884.2 / 338.1 MHz = 2.62, below the load device's own floor of 3.95.
+At ff_hot code 0010 runs at 517.9 MHz, within a count's width of the too-fast threshold, so the search can also land on 0001 (480.3 MHz); the trim error there is the worse of the two.
+The untrimmed spread at code 1000, ff_cold over ss_cold, is 885.3 / 338.5 MHz = 2.62, below the load device's own floor of 3.95.
 The quadrature error's sigma over the 30 seeds is 1.97 degrees from rising edges and 1.66 from falling edges, against the 1.25 of the stretch rows; the worst seed (3.92 degrees, sample 25) leaves 0.08 degrees of margin.
-The ring alone, extracted, holds its stage-2 to stage-4 skew to 0.10 ps at tt, 0.84 at ss_cold, 0.20 at ss_hot, 0.02 at ff_cold and 0.05 at ff_hot against 3 ps (`signoff run signoff/cavot_ring.toml` in the CI run of 26c0e6c, ring_skew), and the drawn ring passes DRC and LVS.
-Between the corners, an estimate from the code tables and not a simulation: ss_hot reaches 481.6 MHz at code 1111 and ff_cold runs 487.8 MHz at code 0000, so a part up to 481.6 / 460 = 1.05 times slower than ss_hot, or up to 540 / 487.8 = 1.11 times faster than ff_cold, still lands within 8 %, provided its code steps stay within the 12.1 % that the search's window allows (the largest measured step is 12.6 %, between codes 0000 and 0001 at ff_cold, where code 0000 lands).
+The ring alone, extracted, holds its stage-2 to stage-4 skew to 0.10 ps at tt, 0.84 at ss_cold, 0.20 at ss_hot, 0.02 at ff_cold and 0.05 at ff_hot against 3 ps (`signoff run signoff/cavot_ring.toml` in the CI run of 742d39f, ring_skew), and the drawn ring passes DRC and LVS.
+Between the corners, an estimate from the simulated codes and not a simulation: ss_hot reaches 481.9 MHz at code 1111 and ff_cold runs 488.3 MHz at code 0000, so a part up to 481.9 / 460 = 1.05 times slower than ss_hot, or up to 540 / 488.3 = 1.11 times faster than ff_cold, still lands within 8 %, provided its code steps stay within the 12.1 % that the search's window allows (the largest measured step is 12.7 %, between codes 0000 and 0001 at ff_cold, where code 0000 lands).
 
 ### Crossing runs
 
@@ -89,7 +92,10 @@ make test
 
 It runs the tests of the measurement code, the search logic's testbench and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/` (the configurations side by side, each log printed whole when all have ended), then prints `signoff/pending`.
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
-On this machine (8 cores) `.ci/run` took 37 min 1 s (230 CPU-minutes, user and system) in a clean-clone run of commit abd91e2 with an empty HOME; it ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0. That is still over the 30 minutes and 180 CPU-minutes that CI aims at (it was 51 min 32 s and 286 CPU-minutes before the benches were cut down, `doc/failures.md`). signoff starts one job a core and each job runs up to three ngspice processes, so the tuning jobs took 16.6 to 23.4 minutes and the search jobs 15.8 to 25.5 minutes in that run, against 5.2 to 11.3 minutes in single `signoff sim` runs while other runs shared the machine, and the search jobs at ff_cold and ff_hot started only when the first tuning jobs had ended; the planted circuit fault took 1.6 minutes. The run of commit 26c0e6c before it took 36 min 57 s and 227 CPU-minutes.
+On this machine (8 cores) `.ci/run` took 24 min 37 s and 155 CPU-minutes (user and system) in a clean-clone run of commit 742d39f with an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0. Before the benches were cut it took 33 min 52 s and 204 CPU-minutes (commit ae19d06, `doc/failures.md`).
+The search and tuning benches simulate only the codes that the search can visit or land on, and the search deck runs with device bypass and the usual trtol of 7, which ngspice would otherwise cut to 1 for its XSPICE devices.
+signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: the search jobs 9.7 to 14.9 minutes and the tuning jobs 9.9 to 14.5 minutes (a single tt search took 6.9 minutes with three other runs on the machine), the quadrature samples 0.7 to 1.5 minutes and the planted circuit fault 1.9 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`.
+A run on 2 cores was not made; at the CPU time above it would take about 80 minutes, an estimate.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes), and writes the table to its run folder.
 `make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).
 `make layout` draws the ring with Magic into `build/layout`; `make all` and `make test` draw it first when the drawing is missing or older than its script, because the main configuration simulates the extracted ring.

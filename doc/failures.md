@@ -211,9 +211,12 @@ These changes were made, each measured on the extracted ring:
 - The search and tuning benches simulate only the codes that the search can visit or land on. A code is queued as soon as the codes before it are read, each as a 60 ns transient from enable. At tt that is 1000, 0100, 0110 and 0101, and at ss_cold 1000, 1100, 1110 and 1111; a ring with no clock still needs all sixteen. `max_step_pct` now covers the neighbouring codes that the search visits, 6.60 % at tt, where the sixteen codes gave 9.10 % at codes that the search at tt does not reach.
 - The swing of `function_span` and `visited_swing` is read between the settled high and low levels, each the median of the samples on its side of VDD/2, so it depends neither on the step nor on the outputs' overshoot: 99.99 % at tt where the peaks gave 103.5 %.
 - The VCONT sweep runs at 20 ps instead of 10 ps. Against 10 ps, f(0.2 V) moved from 673.27 to 672.94 MHz at tt and from 878.14 to 877.46 MHz at ss_cold, f(1.0 V) by at most 0.01 %, the KVCO ratio by at most 0.1 %, start-up and supply current by at most 0.01 %, and the smallest swing by 0.03 %.
-- ngspice's device bypass was tried and is not kept. In single runs it took a fifth off the search deck (8 min 57 s instead of 11 min 34 s at tt, with the same code and VALID, the frequency after DONE 508.75 against 508.16 MHz and the untrimmed frequency 0.14 % apart; 8.6 against 11 minutes at ss_cold, 494.55 against 493.92 MHz). But it moved the start-up time at tt by 0.8 %, and with the 20 ps step f(1.0 V) at ss_cold by 0.3 % and the KVCO ratio by 0.4 %, and in the clean-clone CI run of commit df8aef9 it let the operating point of the ff_cold search deck converge to a false solution, with VCO_TAP at 0.96 V and the trim buffers at mid-rail, so the search bench failed its check that VCO_TAP is low before EN rises. Without bypass the same deck's operating point is sound.
-- The tuning bench times the segment gates beside the code transients and starts each code's enable steps as soon as that code's sweep is read. It runs at most two ngspice processes and the search bench three, so that the machine is less crowded while signoff runs one job a core. With the codes cut and the sweep at 20 ps, the tuning bench took 3 min 18 s and 6.1 CPU-minutes at tt (with at most three processes), against 4 min 34 s and 8.7 CPU-minutes with the sweep at 10 ps.
-The search transient itself was not shortened. At 40 ps it took 11 min 48 s against 11 min 34 s at 20 ps, because its time points are not set by the step bound: over the first 300 ns of the search deck, ngspice took 21,295 time points and rejected 3,299, against 15,137 and 2 for the same deck without its XSPICE parts. A deck with only RST_N and START on the bridge, and nothing on the tap, still had 2,701 rejections, and the bridge's delays, hysteresis, trtol and itl4 changed nothing, so the cause lies in how ngspice steps with XSPICE instances present and was not found.
+- The search deck and the code transients use ngspice's device bypass. In single runs it took a fifth off the search deck (8 min 57 s instead of 11 min 34 s at tt), and the clean-clone CI runs of commits df8aef9 and 8e3a837, which differ only in it, took 21 min 48 s and 131 CPU-minutes with it and 33 min 27 s and 191 CPU-minutes without, because a crowded machine slows most the device evaluations that bypass skips. With bypass, gmin stepping gave the ff_cold search deck a false operating point (OUT_I at 0.90 V and VCO_TAP at 0.96 V before EN), which the search bench caught in the run of df8aef9. With gmin stepping off, source stepping (and at ss_cold, where it fails, ngspice's transient operating point) gives the operating point found without bypass at every corner, within 0.12 mV on OUT_I, VCO_TAP and TRIM0. The sweeps, enable steps, gate steps and quadrature runs keep without bypass, because it moved the start-up time at tt by 0.8 %, and with the 20 ps step f(1.0 V) at ss_cold by 0.3 % and the KVCO ratio by 0.4 %. It moved the code transients' frequencies by at most 0.13 % (ff_cold).
+- With any XSPICE device in a deck, ngspice cuts trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), and that set most of the search deck's extra time points. Over its first 300 ns, the tt deck took 21,295 time points and rejected 3,299, against 15,140 and 2 with `set xtrtol=7`, the trtol of every other deck, and the ff_cold deck 28,244 and 6,535 against 17,017 and 957. The search deck now sets it. Against the search without bypass at trtol 1, bypass alone moved the untrimmed frequency at ff_cold by 0.24 %, over what a setting may cost, while bypass with xtrtol 7 moved every frequency by at most 0.094 % (tt: 508.33 against 508.16 MHz after DONE, ff_cold: 488.27 against 487.81 MHz, same codes and VALID), and the tt search took 6 min 52 s with three other runs on the machine.
+- The tuning bench times the segment gates beside the code transients and starts each code's enable steps as soon as that code's sweep is read. It runs at most two ngspice processes and the search bench three. One process a tuning job and two a search job were tried (commit 11e1aba) and made the run slower, 35 min 18 s (with single runs of the search bench sharing the machine for its last 10 minutes), because the tuning jobs took 9.5 to 14.5 minutes and the ff searches, which signoff starts only when tuning jobs end, started later. With the codes cut and the sweep at 20 ps, the tuning bench took 3 min 18 s and 6.1 CPU-minutes at tt (with at most three processes), against 4 min 34 s and 8.7 CPU-minutes with the sweep at 10 ps.
+A 40 ps step for the search was tried first and took 11 min 48 s against 11 min 34 s at 20 ps, because the step bound did not set its time points. Over the first 300 ns of the deck, ngspice took 21,295 time points and rejected 3,299, against 15,137 and 2 for the same deck without its XSPICE parts, and a deck with only RST_N and START on the bridge still had 2,701 rejections. The bridge's delays and hysteresis, itl4 and `.options trtol` changed nothing, which led to the trtol override above.
+
+The clean-clone CI run of commit 742d39f then took 24 min 37 s and 155 CPU-minutes on 8 cores, with the same search codes and VALID as the run of ae19d06, the band edges within 0.07 % and the trim errors within 0.1 points of it; the swings, now read from settled levels, and the largest code steps, now over the visited codes, are not comparable. Its search jobs took 9.7 to 14.9 minutes and its tuning jobs 9.9 to 14.5, so a job under 10 minutes is still not met: signoff starts the five tuning jobs and three search jobs together, one a core, while each runs up to three ngspice processes, and the two ff searches only when tuning jobs end.
 
 ## Ring too slow at the ss corners once drawn
 
