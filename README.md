@@ -21,7 +21,7 @@ After that, VCONT belongs to the PLL loop.
 The ring is drawn (`layout/cavot_ring.tcl`). Each cell of the table gives the figure of the whole circuit with the extracted ring (capacitance only) and, in parentheses, the same with the ring's schematic; the other blocks are schematics with junction areas and estimated wire loads in both.
 The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 742d39f on 2026-12-26.
 The schematic figures come from `signoff sim signoff/cavot.toml search tuning quadrature --schematic` on commit 891554d, whose netlists differ from 742d39f only in the trim driver's pass PMOS (0.75 um there, 0.6 um now), which moves the segment gate settling and nothing else by more than the leakage of a few tenths of a microampere into VCONT.
-The benches changed between the two runs. In the extracted column the swing is read between the settled high and low levels and the largest step covers the neighbouring codes that the search visits, while the schematic column gives the swing from peak to peak and the largest step over all sixteen codes; the extracted run also used a 20 ps sweep and device bypass in the search (doc/failures.md).
+The benches changed between the two runs. In the extracted column the swing is read between the settled high and low levels and the largest step covers the neighbouring codes that the search visits, while the schematic column gives the swing from peak to peak and the largest step over all sixteen codes; the extracted run also used a 20 ps sweep, and device bypass in the search and code decks (`doc/failures.md`).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
