@@ -245,7 +245,10 @@ proc bench::code_read {code data} {
     # Swing between the settled levels over the second half of the run, after the ring has
     # started. An output that stays on one side of VDD/2 keeps its peak-to-peak swing.
     set from [expr {$code_hold / 2.0}]
-    if {[catch {measure::settled_swing_pct $time $out $vdd $from $code_hold} swing]} {
+    if {[catch {measure::settled_swing_pct $time $out $vdd $from $code_hold} swing options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {MEASURE LEVELS}} {
+            return -options $options $swing
+        }
         lassign [Slice $time $out $from $code_hold] part values
         set swing [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $vdd * 100.0}]
     }

@@ -369,12 +369,10 @@ proc measure::swing {time out_i out_q vdd args} {
     Trace $time $out_i
     Trace $time $out_q
     set options [Options {-periods 8} $args]
-    set vdd [Number $vdd VDD]
-    set level [expr {$vdd / 2.0}]
     lassign [last_periods $time $out_i $vdd [dict get $options -periods]] from to
     return [dict create \
-        out_i [expr {[LevelSwing $time $out_i $from $to $level] / $vdd * 100.0}] \
-        out_q [expr {[LevelSwing $time $out_q $from $to $level] / $vdd * 100.0}]]
+        out_i [settled_swing_pct $time $out_i $vdd $from $to] \
+        out_q [settled_swing_pct $time $out_q $vdd $from $to]]
 }
 
 proc measure::min_swing_pct {time out_i out_q vdd args} {

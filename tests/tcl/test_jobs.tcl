@@ -248,6 +248,10 @@ test jobs_follow_errors_fail {
             bench::run_many [list [divider_job third 1k] [long_job slowest]] 2 \
                 [list apply {{name table} {return {halt 1}}}]
         }
+        expect_failure {gave "one two three", not a dict} {
+            bench::run_many [list [divider_job fifth 1k]] 2 \
+                [list apply {{name table} {return {one two three}}}]
+        }
         expect_failure {a job added after fourth: jobs: two jobs are named fourth} {
             bench::run_many [list [divider_job fourth 1k]] 2 \
                 [list apply {{name table} {return [dict create jobs [list [divider_job fourth 2k]]]}}]

@@ -573,6 +573,18 @@ test next_codes_grow_to_visited {
     }
 }
 
+test unmeasured_final_code_fails {
+    # Every trial code reads too fast, so the search ends on 0000, which was not simulated
+    set table [lrepeat 16 unmeasured]
+    foreach code {1 2 4 8} {
+        lset table $code [expr {40 * 15.625e6}]
+    }
+    expect_equal [measure::next_codes $table] 0 "final code"
+    expect_equal [measure::landing_codes $table] 0 "landing codes"
+    expect_error UNMEASURED {measure::visited_max $table}
+    expect_error UNMEASURED {measure::worst_error_pct $table 0}
+}
+
 test next_codes_dead_ring_needs_all {
     # With no clock anywhere, either decision follows every count, so every code is simulated
     lassign [grow_table [lrepeat 16 none]] table rounds
