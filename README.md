@@ -19,7 +19,7 @@ After that, VCONT belongs to the PLL loop.
 ## Results
 
 The ring is drawn (`layout/cavot_ring.tcl`). Each cell of the table gives the figure of the whole circuit with the extracted ring (capacitance only) and, in parentheses, the same with the ring's schematic; the other blocks are schematics with junction areas and estimated wire loads in both.
-The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 742d39f on 2026-12-26.
+The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 742d39f on 2026-12-26; the CI run of commit 3d7bfb8, whose changes are to measurement code and tests, gave the same figures to the printed digits.
 The schematic figures come from `signoff sim signoff/cavot.toml search tuning quadrature --schematic` on commit 891554d, whose netlists differ from 742d39f only in the trim driver's pass PMOS (0.75 um there, 0.6 um now), which moves the segment gate settling and nothing else by more than the leakage of a few tenths of a microampere into VCONT.
 The benches changed between the two runs. In the extracted column the swing is read between the settled high and low levels and the largest step covers the neighbouring codes that the search visits, while the schematic column gives the swing from peak to peak and the largest step over all sixteen codes; the extracted run also used a 20 ps sweep, and device bypass in the search and code decks (`doc/failures.md`).
 
@@ -92,10 +92,10 @@ make test
 
 It runs the tests of the measurement code, the search logic's testbench and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/` (the configurations side by side, each log printed whole when all have ended), then prints `signoff/pending`.
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
-On this machine (8 cores) `.ci/run` took 24 min 37 s and 155 CPU-minutes (user and system) in a clean-clone run of commit 742d39f with an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0. Before the benches were cut it took 33 min 52 s and 204 CPU-minutes (commit ae19d06, `doc/failures.md`).
+On this machine (8 cores) `.ci/run` took 21 min 37 s and 135 CPU-minutes (user and system) in a clean-clone run of commit 3d7bfb8 with an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0; the run of 742d39f before it took 24 min 37 s and 155 CPU-minutes, so a crowded machine varies the figures by some minutes. Before the benches were cut it took 33 min 52 s and 204 CPU-minutes (commit ae19d06, `doc/failures.md`).
 The search and tuning benches simulate only the codes that the search can visit or land on, and the search deck runs with device bypass and the usual trtol of 7, which ngspice would otherwise cut to 1 for its XSPICE devices.
-signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: the search jobs 9.7 to 14.9 minutes and the tuning jobs 9.9 to 14.5 minutes (a single tt search took 6.9 minutes with three other runs on the machine), the quadrature samples 0.7 to 1.5 minutes and the planted circuit fault 1.9 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`.
-A run on 2 cores was not made; at the CPU time above it would take about 80 minutes, an estimate.
+signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: in the run of 3d7bfb8 the search jobs took 8.5 to 12.7 minutes and the tuning jobs 8.0 to 12.0 minutes (a single tt search took 6.9 minutes with three other runs on the machine), the quadrature samples 0.7 to 1.3 minutes and the planted circuit fault 1.9 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`.
+A run on 2 cores was not made; at the CPU time above it would take 70 to 80 minutes, an estimate.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes), and writes the table to its run folder.
 `make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).
 `make layout` draws the ring with Magic into `build/layout`; `make all` and `make test` draw it first when the drawing is missing or older than its script, because the main configuration simulates the extracted ring.

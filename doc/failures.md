@@ -216,7 +216,7 @@ These changes were made, each measured on the extracted ring:
 - The tuning bench times the segment gates beside the code transients and starts each code's enable steps as soon as that code's sweep is read. It runs at most two ngspice processes and the search bench three. One process a tuning job and two a search job were tried (commit 11e1aba) and made the run slower, 35 min 18 s (with single runs of the search bench sharing the machine for its last 10 minutes), because the tuning jobs took 9.5 to 14.5 minutes and the ff searches, which signoff starts only when tuning jobs end, started later. With the codes cut and the sweep at 20 ps, the tuning bench took 3 min 18 s and 6.1 CPU-minutes at tt (with at most three processes), against 4 min 34 s and 8.7 CPU-minutes with the sweep at 10 ps.
 A 40 ps step for the search was tried first and took 11 min 48 s against 11 min 34 s at 20 ps, because the step bound did not set its time points. Over the first 300 ns of the deck, ngspice took 21,295 time points and rejected 3,299, against 15,137 and 2 for the same deck without its XSPICE parts, and a deck with only RST_N and START on the bridge still had 2,701 rejections. The bridge's delays and hysteresis, itl4 and `.options trtol` changed nothing, which led to the trtol override above.
 
-The clean-clone CI run of commit 742d39f then took 24 min 37 s and 155 CPU-minutes on 8 cores, with the same search codes and VALID as the run of ae19d06, the band edges within 0.07 % and the trim errors within 0.1 points of it; the swings, now read from settled levels, and the largest code steps, now over the visited codes, are not comparable. Its search jobs took 9.7 to 14.9 minutes and its tuning jobs 9.9 to 14.5, so a job under 10 minutes is still not met: signoff starts the five tuning jobs and three search jobs together, one a core, while each runs up to three ngspice processes, and the two ff searches only when tuning jobs end.
+The clean-clone CI run of commit 742d39f then took 24 min 37 s and 155 CPU-minutes on 8 cores, with the same search codes and VALID as the run of ae19d06, the band edges within 0.07 % and the trim errors within 0.1 points of it; the swings, now read from settled levels, and the largest code steps, now over the visited codes, are not comparable. Its search jobs took 9.7 to 14.9 minutes and its tuning jobs 9.9 to 14.5, and in the run of commit 3d7bfb8, with the same figures, 8.5 to 12.7 and 8.0 to 12.0 (21 min 37 s and 135 CPU-minutes in all), so a job under 10 minutes is still not met: signoff starts the five tuning jobs and three search jobs together, one a core, while each runs up to three ngspice processes, and the two ff searches only when tuning jobs end.
 
 ## Ring too slow at the ss corners once drawn
 
