@@ -8,12 +8,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test blocks signoff-run trim sweep layout clean
 
-all: build/cavot_trim_cosim.vvp build/layout/cavot_ring.mag
+all: build/cavot_trim_cosim.vvp build/cavot_vco.osdi build/layout/cavot_ring.mag
 
 # search logic for d_cosim
 build/cavot_trim_cosim.vvp: rtl/cavot_trim.sv rtl/cavot_trim_cosim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -s cavot_trim_cosim -o $@ $^
+
+# Verilog-A model for ngspice
+build/cavot_vco.osdi: model/cavot_vco.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # drawn ring, .mag and GDS in build/layout
 # The folder is emptied first, so that no generated device cell of an earlier run is kept.
@@ -29,12 +34,12 @@ layout:
 blocks:
 	tclsh tests/run_decks.tcl tests/blocks/d2s_tt.sp tests/blocks/trim_driver_tt.sp
 
-# CI: measurement tests, logic testbench and d_cosim bridge, then the blocks alongside signoff
+# CI: measurement tests and the d_cosim bridge, then the blocks alongside signoff, whose runs
+# include the logic bench
 # The block testbenches run beside signoff's own runs, because one after the other they add
 # about a minute and a half to CI.
 test: all
 	tclsh tests/tcl/run.tcl
-	tclsh tests/logic/run.tcl
 	tclsh tests/run_decks.tcl tests/logic/cosim_smoke.sp
 	$(MAKE) -j2 blocks signoff-run
 
@@ -48,15 +53,33 @@ signoff-run: all
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# production procedure: VCONT at 0.6 V, the search, code and VALID from the pins
+# production procedure: the search at VCONT 0.6 V, code and VALID from the pins
+# signoff prints only figures, so the closing line is read from the run folder. A folder with
+# neither line means that signoff stopped the bench or refused its output.
+TRIM_DIR = build/signoff/trim.sim.trim/spec/trim/$(CORNER)
 trim: all
-	signoff sim signoff/cavot.toml search --corner $(CORNER)
+	@echo "trim $(CORNER): the search at VCONT 0.6 V through signoff sim, one ngspice run (about 7 minutes at tt)"
+	@rm -f $(TRIM_DIR)/trim.txt $(TRIM_DIR)/trim_error.txt
+	@signoff sim benches/trim.toml trim --corner $(CORNER); status=$$?; \
+	if [ $$status -eq 0 ] && [ -s $(TRIM_DIR)/trim.txt ]; then cat $(TRIM_DIR)/trim.txt; \
+	elif [ -s $(TRIM_DIR)/trim_error.txt ]; then cat $(TRIM_DIR)/trim_error.txt; status=1; \
+	elif [ -d $(TRIM_DIR) ]; then \
+	  echo "trim $(CORNER): error: signoff sim ended with exit $$status and no trim line; see $(TRIM_DIR)/command.log"; status=1; \
+	fi; \
+	exit $$status
 
 # frequency and KVCO against VCONT for every code, or those in CODES, JOBS ngspice runs at once
 JOBS ?= $(shell nproc)
 CODES ?=
 sweep: all
 	JOBS=$(JOBS) CODES="$(CODES)" signoff sim benches/sweep.toml sweep --corner $(CORNER)
+
+# datasheet plots and model figures from a signoff run of signoff/cavot.toml
+RUN ?= build/signoff/cavot
+RUN_NAME ?= signoff run in $(RUN)
+.PHONY: datasheet-plots
+datasheet-plots:
+	tclsh doc/plots/datasheet_plots.tcl $(RUN) "$(RUN_NAME)"
 
 # tuning curve PNG from a sweep's table
 SWEEP_TABLE ?= build/signoff/sweep.sim.sweep/spec/sweep/$(CORNER)/sweep_table.txt

@@ -61,7 +61,7 @@ Plan review
      - One 1.25 ns divider clock failed at the slow library and missed the fast ring.
      - medium
      - VCO_CLK is timed at 1.6 ns at both ss libraries and 0.8 ns at ff_n40C_1v95; the ring must stay below 625 MHz at ss and 1.25 GHz at ff during a search.
-     - ``tuning`` prints ``visited_max_mhz``. The flow bench is not built yet and stands in ``signoff/pending``.
+     - ``tuning`` prints ``visited_max_mhz``. The flow bench times the routed logic at 1.4 ns at both ss libraries and 0.65 ns at ff_n40C_1v95 (rows logic_setup, logic_hold and logic_route).
    * - 10
      - The model and quadrature benches cost several times the search bench in CI.
      - medium
@@ -126,7 +126,7 @@ Review of the first cut
    * - 17
      - ff_cold at code 1000 runs above the 1.25 GHz that the flow was to time.
      - medium
-     - VCO_CLK is to be timed at 0.65 ns at ff and 1.4 ns at ss. The flow bench is not built yet and stands in signoff/pending.
+     - The flow bench times VCO_CLK at 0.65 ns at ff and 1.4 ns at ss, with the divide-by-4 on VCO_CLK itself and no clock gate.
      - ``tuning`` prints ``visited_max_mhz``.
    * - 18
      - The quadrature budget left nothing for the ring, and the converter mirrors set opposite rising and falling errors.
@@ -153,3 +153,35 @@ Review of the first cut
      - medium
      - Every deck outside signoff runs through ``tests/run_decks.tcl`` with the kit's spinit as .spiceinit, and the kit comes from ``$PDK_ROOT``.
      - ``make test`` prints ``compatibility mode = hsa`` for every block and smoke deck, and fails without it.
+Review of the model, the logic flow and the production readout
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - The search logic's gated VCO clock and binary divide-by-4 missed setup at 1.4 ns at ss_n40C_1v60 by 0.880 ns in the routed netlist: the gate latch needs 0.91 ns inside a 0.7 ns low phase.
+     - high
+     - The divide-by-4 is a two-flop Johnson count on VCO_CLK itself, with no clock gate; after DONE the window count holds because the synchronised window stays low.
+     - ``flow``: setup, hold and violations at ss_100C_1v60 and ss_n40C_1v60 (1.4 ns) and ff_n40C_1v95 (0.65 ns); ``logic`` checks that the code and the count hold after DONE.
+   * - 31
+     - A frequency law of the load conductance alone missed the whole circuit at 0.6 V by 4 to 6 % at ss_cold, where the loads leave triode between 0.5 and 0.7 V.
+     - high
+     - The law joins the ring's response to a clamp floor, and every code is fitted at 0.55 and 0.65 V, codes 0, 5, 10 and 15 also at 0.2 and 1.0 V.
+     - ``model`` at every corner (model_agreement), with the fit's tests in ``tests/tcl/test_model.tcl``.
+   * - 32
+     - The ring stops at the strongest loads (at tt from code 1100 at VCONT 0.2 V, at ff_cold from code 1110 at 0.55 V) and OUT_I has no clock at 0.6 V at ff_cold code 1111 and ff_hot codes 1101 to 1111, none of them visited by the search; the model has no such stop.
+     - medium
+     - None in the model, whose law covers the running ring. The model bench leaves those codes out of its comparison and names them, and they stand in signoff/pending.
+     - ``model`` prints ``compared_codes`` and names each code left out.
+   * - 33
+     - A planted fault that only the model can see: a converter slip that loads the ring's stages 2 and 4 while the ring block keeps the dummy loads.
+     - medium
+     - The model bench compares against the whole circuit, not against the ring block it is fitted to.
+     - The planted fault ``converter_input_long`` (the converters' input pair 4 um long) on the row model_typical.

@@ -36,10 +36,6 @@ module cavot_trim (
     logic       too_fast;
     logic       in_range;
 
-    logic       enable_meta;
-    logic       enable_synced;
-    logic       gate_open;
-    logic       vco_gated;
     logic [1:0] divider;
     logic       vco_div4;
     logic [1:0] window_sync;
@@ -119,34 +115,17 @@ module cavot_trim (
             end
         end
 
-    // synchronise clock gate enable
-    // reset_n is released without a VCO synchroniser. That is safe because every
-    // VCO-side flop then either holds its reset value at D or has its clock gated off.
-    always_ff @(posedge VCO_CLK or negedge reset_n)
-        if (!reset_n) begin
-            enable_meta   <= 1'b0;
-            enable_synced <= 1'b0;
-        end else begin
-            enable_meta   <= busy;
-            enable_synced <= enable_meta;
-        end
-
-    // gate VCO_CLK
-    // The latch is transparent while VCO_CLK is low, so the gated clock never
-    // carries a shortened pulse. It needs no reset of its own because
-    // enable_synced is reset.
-    always_latch
-        if (!VCO_CLK)
-            gate_open = enable_synced;
-
-    assign vco_gated = VCO_CLK & gate_open;
-
     // divide by 4
-    always_ff @(posedge vco_gated or negedge reset_n)
+    // A Johnson count puts at most one inverter between the two flops, as the
+    // 1.4 ns period of the slow corners needs.
+    // reset_n is released without a VCO synchroniser. A divider flop that goes
+    // metastable then only moves the divider's phase, which no count depends on,
+    // and the window synchroniser holds zero at its D.
+    always_ff @(posedge VCO_CLK or negedge reset_n)
         if (!reset_n)
-            divider <= 2'd0;
+            divider <= 2'b00;
         else
-            divider <= divider + 2'd1;
+            divider <= {divider[0], ~divider[1]};
 
     assign vco_div4 = divider[1];
 
@@ -160,7 +139,8 @@ module cavot_trim (
     // count VCO/4 edges
     // The clear is asynchronous because a stopped ring gives the counter no clock
     // edge. It is released at the edge that opens the window, two VCO/4 edges
-    // before the synchronised window can reach the counter.
+    // before the synchronised window can reach the counter. After DONE the
+    // window stays low, so the count holds while VCO/4 runs on.
     assign count_reset_n = reset_n & ~count_clear;
 
     always_ff @(posedge vco_div4 or negedge count_reset_n)

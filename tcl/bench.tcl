@@ -8,6 +8,8 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Long enough for 8 settled periods at 200 MHz after the 5 ns skip
     variable code_hold 60e-9
+    # End of the search transient, which leaves about 60 ns of OUT_I after DONE
+    variable search_stop 2210e-9
 }
 
 # Read the corner that signoff sets
@@ -162,6 +164,64 @@ proc bench::run {name text data} {
 # follow, if given, may add jobs or stop the rest early (see jobs::run_decks).
 proc bench::run_many {jobs max {follow {}}} {
     return [jobs::run_decks $jobs $max $follow]
+}
+
+# The search on the whole circuit at VCONT 0.6 V, with the logic through d_cosim
+# Returns the job {name text data} for bench::run_many; the transient ends at search_stop.
+proc bench::search_job {} {
+    variable root
+    variable search_stop
+    set vdd [vdd]
+    set half [expr {$vdd / 2.0}]
+
+    # Search logic on the transistors
+    # The image is copied into the run folder and named there without a path, because ngspice
+    # folds the case of sim_args and would miss a folder with capitals in its name.
+    set built [file join $root build cavot_trim_cosim.vvp]
+    if {![file exists $built]} {
+        error "search: $built is missing; run make first"
+    }
+    file copy -force $built [file join [setting DIR] cavot_trim_cosim.vvp]
+    set logic cavot_trim_cosim.vvp
+    set body [fixture 0.6 "PWL(0 0 20n 0 20.1n $vdd)" ""]
+    append body "
+* reference clock and controls, with real edges
+VREF REFS 0 PULSE(0 $vdd 16n 200p 200p 15.8n 32n)
+RREF REFS REFA 50
+VRST RSTS 0 PWL(0 0 40n 0 40.2n $vdd)
+* START rises just after the reference edge at 112 ns, the first one at which the logic's reset
+* synchroniser has released, so its edge detector samples START low once and the search
+* begins at 176 ns. The bias lines settle from IREF well before that.
+VSTART STARTS 0 PWL(0 0 120n 0 120.2n $vdd)
+
+* search logic through d_cosim
+* Digital nodes carry a d_ prefix, because ngspice folds case and TRIM0 would meet trim0.
+* The input bridge has a 10 ps delay, because XSPICE would otherwise give it 1 ns.
+* The logic's outputs follow its inputs after 100 ps: with 10 ps the ss_hot run ended on a
+* too-small timestep at the trim driver's inverted bit 3 when the first code edge arrived.
+ABIN \[REFA RSTS STARTS VCO_TAP\] \[d_clk_ref d_rst_n d_start d_vco_clk\] to_digital
+.model to_digital adc_bridge in_low=$half in_high=$half rise_delay=10p fall_delay=10p
+ALOGIC \[d_clk_ref d_rst_n d_start d_vco_clk\] \[d_trim3 d_trim2 d_trim1 d_trim0 d_done d_valid\] search
+.model search d_cosim simulation=\"ivlng\" delay=100p sim_args=\[\"$logic\"\]
+ABOUT \[d_trim3 d_trim2 d_trim1 d_trim0 d_done d_valid\] \[TL3 TL2 TL1 TL0 DONE VALID\] to_analog
+.model to_analog dac_bridge out_low=0 out_high=$vdd t_rise=100p t_fall=100p
+
+* code into the macro through kit buffers
+XTB0 TL0 0 0 VDD VDD TRIM0 sky130_fd_sc_hd__buf_2
+XTB1 TL1 0 0 VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
+XTB2 TL2 0 0 VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
+XTB3 TL3 0 0 VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
+"
+    # A 20 ps step moved the frequency after DONE by 0.025 % and the untrimmed one by 0.03 %
+    # against 10 ps (tt, extracted ring), with the same code, inside the 0.2 % a step may cost.
+    # ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, which added up to two thirds
+    # more time points here and made a 40 ps step no faster. xtrtol keeps the 7 of every other deck;
+    # with it and bypass the frequencies moved by at most 0.1 % (tt and ff_cold, extracted ring).
+    set control "save v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)
+set xtrtol=7
+tran 20p [format %.6gn [expr {$search_stop * 1e9}]]
+wrdata search.txt v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(DONE) v(VALID)"
+    return [list search [deck "Cavot search at VCONT 0.6 V" $body $control 1] search.txt]
 }
 
 # The codes a search can visit, each measured at one control voltage

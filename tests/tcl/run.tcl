@@ -54,8 +54,10 @@ proc expect_error {kind script} {
 if {[catch {
     source [file join $root tcl measure.tcl]
     source [file join $root tcl bench.tcl]
+    source [file join $root tcl model.tcl]
     source [file join $here test_measure.tcl]
     source [file join $here test_jobs.tcl]
+    source [file join $here test_model.tcl]
 } message]} {
     puts "cannot load the tests: $message"
     exit 1

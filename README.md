@@ -78,6 +78,16 @@ make trim                 # typical corner
 make trim CORNER=ss_cold  # any corner of signoff/cavot.limits.toml
 ```
 
+`make trim` runs the search deck alone through `signoff sim benches/trim.toml trim` (the ring extracted by Magic, the other blocks schematic) as one ngspice process, and ends with one line, for example:
+
+```
+trim tt: code 0101, VALID 1 (check count within 29 to 35, about 437 to 563 MHz: the search did not fail; not a +-8 % screen), 508.3 MHz after DONE
+```
+
+That run took 6 min 48 s at tt on this machine, with other simulations running beside it.
+A corner that is not in `signoff/cavot.limits.toml`, or a search whose DONE never rises, ends with a one-line error and a non-zero exit.
+The run folder is `build/signoff/trim.sim.trim`, so run one corner at a time.
+
 VALID rises with DONE only when the check count at the final code lies within 29 to 35, where one count is 15.625 MHz (VCO/4 over the 256 ns window).
 The count reads one of the two whole numbers around its true value, depending on the ring's phase against the window.
 As a result, VALID is high at every phase from 453.1 to 546.9 MHz, high or low depending on the phase from 437.5 to 453.1 MHz and from 546.9 to 562.5 MHz, and low below 437.5 MHz and above 562.5 MHz.
@@ -90,7 +100,8 @@ The checks of every landing run with:
 make test
 ```
 
-It runs the tests of the measurement code, the search logic's testbench and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/` (the configurations side by side, each log printed whole when all have ended), then prints `signoff/pending`.
+It runs the tests of the measurement and fit code and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/` (the configurations side by side, each log printed whole when all have ended), then prints `signoff/pending`.
+Inside signoff, the search logic's testbench runs as the bench `logic` (`benches/logic.tcl`, Icarus), the stock OpenROAD flow as the bench `flow` (`benches/flow.tcl`), and the model against the whole circuit as the bench `model` (`benches/model.tcl`).
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
 On this machine (8 cores) `.ci/run` took 21 min 37 s and 135 CPU-minutes (user and system) in a clean-clone run of commit 3d7bfb8 with an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0; the run of 742d39f before it took 24 min 37 s and 155 CPU-minutes, so a crowded machine varies the figures by some minutes. Before the benches were cut it took 33 min 52 s and 204 CPU-minutes (commit ae19d06, `doc/failures.md`).
 The search and tuning benches simulate only the codes that the search can visit or land on, and the search deck runs with device bypass and the usual trtol of 7, which ngspice would otherwise cut to 1 for its XSPICE devices.
@@ -104,7 +115,9 @@ A run on 2 cores was not made; at the CPU time above it would take 70 to 80 minu
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
 Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list.
-It also needs ngspice 45 with its d_cosim code model, Icarus Verilog 13, Magic 8.3, tclsh 8.6 and the SKY130 kit under `$PDK_ROOT`.
+It also needs ngspice 45 with its d_cosim code model and OSDI loader, Icarus Verilog 13, OpenVAF, Magic 8.3, tclsh 8.6 and the SKY130 kit under `$PDK_ROOT`.
+The flow bench needs OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys (read_slang built in), OpenROAD and OpenSTA.
+The datasheet's plots are drawn with gnuplot (Debian's gnuplot-nox), which CI does not need.
 `.ci/run` installs tclsh and make from Debian's packages where they are missing.
 
 ## Files
@@ -113,9 +126,11 @@ It also needs ngspice 45 with its d_cosim code model, Icarus Verilog 13, Magic 8
 |---|---|
 | `spice/` | one subcircuit a file: cavot_delay_cell, cavot_ring, cavot_bias, cavot_d2s, cavot_trim_driver and the top cavot_vco |
 | `rtl/` | cavot_trim, the search logic, and its d_cosim wrapper |
-| `tcl/` | measure.tcl (waveform measurements), bench.tcl (the decks the benches share) and jobs.tcl (ngspice runs side by side) |
-| `benches/` | the search, tuning, quadrature and sweep benches, the ring's skew deck and the converter's offset deck |
+| `model/` | cavot_vco.va, the Verilog-A model of the macro, which `make` compiles with OpenVAF into `build/cavot_vco.osdi` |
+| `flow/` | the OpenROAD flow settings of the search logic, its constraints, the timing repair after the clock tree, and the timing and antenna scripts of the flow bench |
+| `tcl/` | measure.tcl (waveform measurements), bench.tcl (the decks the benches share), model.tcl (the ring block, the frequency law and its fit) and jobs.tcl (ngspice runs side by side) |
+| `benches/` | the search, tuning, quadrature, model, logic, flow, trim and sweep benches, the ring's skew deck, the converter's offset deck and the bias loop deck |
 | `layout/` | cavot_ring.tcl, the Magic script that draws the ring, and the picture of it with its generator |
 | `signoff/` | the configurations (the whole circuit and the drawn ring), the locked limits and the pending list |
-| `tests/` | measurement tests, the logic testbench, block testbenches and planted faults |
-| `doc/` | the design review, the design failures and the plots with their generators |
+| `tests/` | measurement and fit tests, the logic testbench, block testbenches and planted faults |
+| `doc/` | the datasheet, the design review, the design failures and the plots with their generators |

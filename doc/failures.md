@@ -235,3 +235,31 @@ The gate transient was rerun by hand on the same netlists with the pass PMOS at 
 The leakage of the deselected gates into VCONT at code 0000, ff and 85 C, VCONT 0.2 V (operating point of the driver alone) is 0.17 uA at 0.75 um, 0.38 uA at 0.6 um and 0.87 uA at 0.5 um.
 The pass PMOS is now 0.6 um long.
 The crossing case at ss, 1.62 V and -40 C with resistors and capacitors low gave 5.36 ns with the 0.75 um device (tuning bench through a scratch configuration); its gate transient rerun by hand with the 0.6 um device gives 4.51 ns.
+
+## Model law of the load alone missed ss_cold by 4 to 6 %
+
+The first frequency law made the frequency a function of the load conductance alone, the code's units times one unit's conductance at VCONT, with the unit's conductance an exponential of VCONT or a power of its gate overdrive.
+Fitted to ring block sweeps at VCONT 0.2, 0.5, 0.7 and 1.0 V (scratch runs through `signoff sim`, extracted ring), it met tt within 0.5 to 1.2 % at 0.6 V but missed ss_cold by 4.2 to 5.9 % and ff_cold by up to 4.3 %, for every form of the ring's response that was tried (a saturating power, a power joined smoothly to a floor, a linear conductance with a fixed floor, and a swing set by square-law loads and a diode clamp).
+At ss_cold the loads leave triode between 0.5 and 0.7 V and the clamp takes over, so a cubic through each code's own points still missed 0.6 V by up to 9.8 %.
+The law now joins the ring's response to a clamp floor that moves slowly with VCONT, and the fit levels are 0.55 and 0.65 V for every code, with 0.2 and 1.0 V added for codes 0, 5, 10 and 15; the model bench gives 0.29 % at tt, 1.46 % at ss_cold and 1.03 % at ff_cold (`signoff sim signoff/cavot.toml model`, before the CI run).
+
+## Ring block sweeps read rings near their stop as stopped
+
+At ff_cold the codes from 1011 up stop at VCONT 0.2 to 0.55 V, where the loads are strongest, and a ring that stops stays balanced in a transient with no noise, so a sweep that starts at 0.2 V never restarts at the later levels.
+The sweep now starts at 0.55 V from EN, as the macro does, and takes the strongest load last.
+A level was first called stopped below 10 % of VDD of differential swing, which dropped codes 1011 to 1101 at 0.55 V, where the ring runs steadily with 0.11 to 0.18 V; the fit then extrapolated to the whole circuit's 1129.5 MHz at code 1110 and missed it by 3.1 % (`signoff sim`, ff_cold).
+A level is now stopped below 2 % of VDD; a stopped ring keeps 1 to 3 mV.
+
+## Model bench over its share of CI
+
+With every code swept at four levels for fixed times set by the slowest code at ss_cold, one model job took 5 to 6 minutes and 12 to 15 CPU-minutes beside two others (`signoff sim`, ss_hot, ff_cold, ff_hot), which with the planted model fault would have added about 75 CPU-minutes to CI.
+A 40 ps step moved fit points by up to 0.31 % against 20 ps (ff_cold, code 1000), over what a step may cost, and was not taken.
+The whole circuit now runs first, and each code's sweep holds its levels for the settling time and nine periods at the least frequency that code can have there, read from its frequency at 0.6 V. Only codes 0, 5, 10 and 15 also take 1.0 and 0.2 V.
+A job then took 2.9 to 3.4 minutes and 7.2 to 8.4 CPU-minutes beside two others (tt, ss_cold, ff_cold), and the planted model fault runs at tt alone through the row model_typical.
+
+## Search logic missed setup in the flow
+
+The stock flow on sky130hd (flow bench) gave -0.880 ns of setup slack at ss_n40C_1v60 with VCO_CLK at 1.4 ns.
+The gate latch on VCO_CLK opened on its falling edge and needed 0.91 ns inside the 0.7 ns low phase (-0.611 ns at ss_100C_1v60, -0.212 ns at ff_n40C_1v95 at 0.65 ns), and the binary divide-by-4 (dfrtp_1, xor2, dfrtp_1) needed about 1.79 ns against 1.4 ns.
+On copies of the RTL, a Johnson divide-by-4 cleared the divider, and the kit's integrated clock gate left -0.129 ns from 0.28 ns of skew between the enable flop and the gate.
+The divide-by-4 is now a two-flop Johnson count on VCO_CLK itself with no clock gate: 0.109 ns of setup slack at ss_n40C_1v60 and 0.099 ns of hold at ff_n40C_1v95, with no violation. After DONE the window count holds because the synchronised window stays low, and the two divider flops keep toggling.
