@@ -6,7 +6,7 @@ CORNER ?= tt
 # every configuration, not the limits file that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test blocks signoff-run trim sweep layout clean
+.PHONY: all test blocks signoff-run trim sweep bias layout clean
 
 all: build/cavot_trim_cosim.vvp build/cavot_vco.osdi build/layout/cavot_ring.mag
 
@@ -73,6 +73,10 @@ JOBS ?= $(shell nproc)
 CODES ?=
 sweep: all
 	JOBS=$(JOBS) CODES="$(CODES)" signoff sim benches/sweep.toml sweep --corner $(CORNER)
+
+# closed-loop response and step of the bias lines, outside CI
+bias: all
+	signoff sim benches/bias.toml bias --corner $(CORNER)
 
 # datasheet plots and model figures from a signoff run of signoff/cavot.toml
 RUN ?= build/signoff/cavot

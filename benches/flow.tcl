@@ -83,9 +83,16 @@ file mkdir $work
 cd $work
 set ::env(TMPDIR) /tmp
 
+# Run the flow's make on its own, one job at a time
+# Under make test the parent's jobserver reaches this bench through MAKEFLAGS, and the stock
+# flow run in parallel asked for 2_1_floorplan.sdc before it was written.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain ::env($name)
+}
+
 # Run the stock flow stage by stage
 set start [clock milliseconds]
-set make [list make -f [file join $flow_home Makefile] \
+set make [list make -j1 -f [file join $flow_home Makefile] \
     DESIGN_CONFIG=[file join $flow_dir config.mk] WORK_HOME=$work]
 foreach stage {synth floorplan place cts route finish} {
     say "$stage"

@@ -173,7 +173,7 @@ Review of the model, the logic flow and the production readout
    * - 31
      - A frequency law of the load conductance alone missed the whole circuit at 0.6 V by 4 to 6 % at ss_cold, where the loads leave triode between 0.5 and 0.7 V.
      - high
-     - The law joins the ring's response to a clamp floor, and every code is fitted at 0.55 and 0.65 V, codes 0, 5, 10 and 15 also at 0.2 and 1.0 V.
+     - The law joins the ring's response to a clamp floor, and every code is fitted at 0.55 V, codes 0, 5, 10 and 15 also at 0.65, 0.2 and 1.0 V.
      - ``model`` at every corner (model_agreement), with the fit's tests in ``tests/tcl/test_model.tcl``.
    * - 32
      - The ring stops at the strongest loads (at tt from code 1100 at VCONT 0.2 V, at ff_cold from code 1110 at 0.55 V) and OUT_I has no clock at 0.6 V at ff_cold code 1111 and ff_hot codes 1101 to 1111, none of them visited by the search; the model has no such stop.

@@ -16,8 +16,8 @@ namespace eval model {
     variable settling {20e-9 17e-9 17e-9 17e-9}
     # A 40 ps step moved the fit points by up to 0.31 % against 20 ps (ff -40 C, code 8)
     variable step 20p
-    # Codes swept over the whole band; the others stop after the first two levels, which cost
-    # as much as the band edges and bracket the comparison
+    # Codes swept over every level; the others take the first level alone, which cut the fit's
+    # transients by a third and moved no corner's model error at 0.6 V above 1.8 %
     variable band_codes {0 5 10 15}
     # A ring node whose differential swing stays under this share of VDD has stopped
     # A ring near its stop at ff -40 C runs steadily with 0.11 to 0.18 V of differential swing.
@@ -31,7 +31,7 @@ proc model::levels {code} {
     if {$code in $band_codes} {
         return $points
     }
-    return [lrange $points 0 1]
+    return [lrange $points 0 0]
 }
 
 # Ring block: cavot_vco without its converters and tap buffers

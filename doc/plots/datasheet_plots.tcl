@@ -99,7 +99,7 @@ gnuplot "set terminal png size 900,580 font 'sans,8'
 set output '$png'
 set termoption noenhanced
 $blocks
-set multiplot layout 2,3 title \"Cavot frequency of OUT_I against VCONT, codes 0 to 15 (colour), extracted ring, $label\"
+set multiplot layout 2,3 title \"Cavot frequency of OUT_I against VCONT, codes 0 to 15 from blue to red, extracted ring\\n$label\"
 set xrange \[0.2:1.0\]
 set yrange \[0:1400\]
 set xlabel 'VCONT (V)'
@@ -187,7 +187,7 @@ gnuplot "set terminal pngcairo size 800,520 font 'sans,10'
 set output '$png'
 set termoption noenhanced
 $blocks
-set title \"Cavot KVCO against frequency at each landing code, 50 mV steps, extracted ring, $label\"
+set title \"Cavot KVCO against frequency at each landing code, 50 mV steps, extracted ring\\n$label\"
 set xlabel 'f of OUT_I (MHz)'
 set ylabel 'KVCO (MHz/V)'
 set xrange \[150:1000\]
@@ -213,7 +213,7 @@ foreach corner $corners {
     if {$trimmed eq ""} {
         stop "the search log at $corner has no frequency after DONE"
     }
-    append data "$index $corner $untrimmed $trimmed [figure $lines code]\n"
+    append data "$index $corner $untrimmed $trimmed [format %04b [expr {int([figure $lines code])}]]\n"
     incr index
 }
 set png [file join $out trim.png]
@@ -222,7 +222,7 @@ set output '$png'
 set termoption noenhanced
 \$data << EOD
 ${data}EOD
-set title \"Cavot frequency at VCONT 0.6 V before and after the search, extracted ring, $label\"
+set title \"Cavot frequency at VCONT 0.6 V before and after the search, extracted ring\\n$label\"
 set ylabel 'f of OUT_I (MHz)'
 set xrange \[-0.5:4.5\]
 set yrange \[0:1000\]
@@ -231,14 +231,14 @@ set key top right
 set object 1 rect from -0.5,460 to 4.5,540 fc rgb '#d8ecd8' fs solid 0.6 noborder behind
 plot \$data using 1:3:xtic(2) with points pt 5 ps 1.4 lc rgb '#c0392b' title 'untrimmed, code 1000', \
      \$data using 1:4 with points pt 7 ps 1.4 lc rgb '#1f4e9c' title 'after DONE (band: 500 MHz +-8 %)', \
-     \$data using 1:4:(sprintf('%04b', \$5)) with labels offset 0,-1.2 notitle
+     \$data using 1:4:(stringcolumn(5)) with labels offset 0,-1.2 notitle
 "
 check_size $png
 
 # Quadrature error of each seed
 set data ""
 for {set sample 1} {$sample <= 30} {incr sample} {
-    set lines [log_lines quadrature tt sample$sample]
+    set lines [log_lines quadrature tt_sample_$sample]
     append data "$sample [figure $lines phase_rise_deg] [figure $lines phase_fall_deg]\n"
 }
 set png [file join $out quadrature.png]
@@ -247,13 +247,13 @@ set output '$png'
 set termoption noenhanced
 \$data << EOD
 ${data}EOD
-set title \"Cavot OUT_I to OUT_Q phase error over 30 mismatch seeds, 500 MHz, tt, extracted ring, $label\"
+set title \"Cavot OUT_I to OUT_Q phase error over 30 mismatch seeds, 500 MHz, tt, extracted ring\\n$label\"
 set xlabel 'seed'
 set ylabel 'error from 90 degrees (deg)'
 set xrange \[0:31\]
-set yrange \[-5:5\]
+set yrange \[-5:6\]
 set grid
-set key bottom right
+set key top center horizontal
 set arrow from 0,4 to 31,4 nohead dt 2 lc rgb 'gray40'
 set arrow from 0,-4 to 31,-4 nohead dt 2 lc rgb 'gray40'
 plot \$data using 1:2 with points pt 7 lc rgb '#1f4e9c' title 'rising edges', \

@@ -37,22 +37,22 @@ test model_law_follows_code_and_vcont {
     }
 }
 
-test model_fit_recovers_tt {
-    lassign [model::fit [law_points $::model_tt 1.8] 1.8] params rms
+# Fit the law's own points and check the frequency at 0.6 V
+proc check_recovery {params vdd} {
+    lassign [model::fit [law_points $params $vdd] $vdd] fitted rms
     expect_near $rms 0.0 1e-4 "rms residual"
     foreach code {0 7 15} {
-        expect_relative [model::frequency $params 0.6 $code 1.8] \
-            [model::frequency $::model_tt 0.6 $code 1.8] 1e-3 "f at code $code"
+        expect_relative [model::frequency $fitted 0.6 $code $vdd] \
+            [model::frequency $params 0.6 $code $vdd] 1e-3 "f at code $code"
     }
 }
 
+test model_fit_recovers_tt {
+    check_recovery $::model_tt 1.8
+}
+
 test model_fit_recovers_ss {
-    lassign [model::fit [law_points $::model_ss 1.62] 1.62] params rms
-    expect_near $rms 0.0 1e-4 "rms residual"
-    foreach code {0 7 15} {
-        expect_relative [model::frequency $params 0.6 $code 1.62] \
-            [model::frequency $::model_ss 0.6 $code 1.62] 1e-3 "f at code $code"
-    }
+    check_recovery $::model_ss 1.62
 }
 
 test model_fit_sees_a_halved_code {
@@ -92,7 +92,7 @@ test model_holds_follow_frequency {
     set slow [model::holds 5 250e6]
     set fast [model::holds 5 1e9]
     expect_equal [model::holds 5 none] $model::holds "holds of a code with no clock"
-    expect_equal [llength [model::holds 6 1e9]] 2 "levels of a code inside the band codes"
+    expect_equal [llength [model::holds 6 1e9]] 1 "levels of a code outside the band codes"
     foreach a $slow b $fast longest $model::holds {
         if {$b >= $a || $a > $longest} {
             error "holds $fast at 1 GHz are not shorter than $slow at 250 MHz within $model::holds"
@@ -148,7 +148,7 @@ test model_sweep_job_deck {
     set ::env(SIGNOFF_HEADER) header.spice
     set ::env(SIGNOFF_NETLIST) cells.spice
     set failed [catch {
-        lassign [model::sweep_job 6 {40e-9 30e-9}] name text data
+        lassign [model::sweep_job 6 {40e-9}] name text data
         lassign [model::sweep_job 10 {50e-9 40e-9 60e-9 30e-9}] band_name band_text
     } message]
     array unset ::env SIGNOFF_*
@@ -158,7 +158,7 @@ test model_sweep_job_deck {
     }
     expect_equal $name block6 "job name"
     expect_equal $data block6.txt "data file"
-    foreach wanted {{tran 20p 70n} {PWL(0 0.55 40n 0.55 40.1n 0.65)} {wrdata block6.txt ring} {VT1 TS1 0 1.8} {VT0 TS0 0 0}} {
+    foreach wanted {{tran 20p 40n} {VCTL VCTLS 0 PWL(0 0.55)} {wrdata block6.txt ring} {VT1 TS1 0 1.8} {VT0 TS0 0 0}} {
         if {[string first $wanted $text] < 0} {
             error "the deck of code 6 has no \"$wanted\""
         }

@@ -241,7 +241,8 @@ The crossing case at ss, 1.62 V and -40 C with resistors and capacitors low gave
 The first frequency law made the frequency a function of the load conductance alone, the code's units times one unit's conductance at VCONT, with the unit's conductance an exponential of VCONT or a power of its gate overdrive.
 Fitted to ring block sweeps at VCONT 0.2, 0.5, 0.7 and 1.0 V (scratch runs through `signoff sim`, extracted ring), it met tt within 0.5 to 1.2 % at 0.6 V but missed ss_cold by 4.2 to 5.9 % and ff_cold by up to 4.3 %, for every form of the ring's response that was tried (a saturating power, a power joined smoothly to a floor, a linear conductance with a fixed floor, and a swing set by square-law loads and a diode clamp).
 At ss_cold the loads leave triode between 0.5 and 0.7 V and the clamp takes over, so a cubic through each code's own points still missed 0.6 V by up to 9.8 %.
-The law now joins the ring's response to a clamp floor that moves slowly with VCONT, and the fit levels are 0.55 and 0.65 V for every code, with 0.2 and 1.0 V added for codes 0, 5, 10 and 15; the model bench gives 0.29 % at tt, 1.46 % at ss_cold and 1.03 % at ff_cold (`signoff sim signoff/cavot.toml model`, before the CI run).
+The law now joins the ring's response to a clamp floor that moves slowly with VCONT, and the fit takes every code at 0.55 V and codes 0, 5, 10 and 15 also at 0.65, 1.0 and 0.2 V.
+With 0.55 and 0.65 V for every code, the clean-clone CI run of commit dd8caba gave 0.29 % at tt, 1.46 % at ss_cold, 0.41 % at ss_hot, 1.03 % at ff_cold and 0.33 % at ff_hot.
 
 ## Ring block sweeps read rings near their stop as stopped
 
@@ -256,6 +257,8 @@ With every code swept at four levels for fixed times set by the slowest code at 
 A 40 ps step moved fit points by up to 0.31 % against 20 ps (ff_cold, code 1000), over what a step may cost, and was not taken.
 The whole circuit now runs first, and each code's sweep holds its levels for the settling time and nine periods at the least frequency that code can have there, read from its frequency at 0.6 V. Only codes 0, 5, 10 and 15 also take 1.0 and 0.2 V.
 A job then took 2.9 to 3.4 minutes and 7.2 to 8.4 CPU-minutes beside two others (tt, ss_cold, ff_cold), and the planted model fault runs at tt alone through the row model_typical.
+In the clean-clone CI run of commit dd8caba the five model jobs still took 7.4 to 8.0 minutes each, and the run 31 min 37 s and 214 CPU-minutes, over both of CI's limits.
+Refitting that run's points with the codes other than 0, 5, 10 and 15 at 0.55 V alone moved the model error at 0.6 V to at most 1.75 % (ss_cold), so those codes now take that level alone, a third fewer fit transients.
 
 ## Search logic missed setup in the flow
 
@@ -263,3 +266,9 @@ The stock flow on sky130hd (flow bench) gave -0.880 ns of setup slack at ss_n40C
 The gate latch on VCO_CLK opened on its falling edge and needed 0.91 ns inside the 0.7 ns low phase (-0.611 ns at ss_100C_1v60, -0.212 ns at ff_n40C_1v95 at 0.65 ns), and the binary divide-by-4 (dfrtp_1, xor2, dfrtp_1) needed about 1.79 ns against 1.4 ns.
 On copies of the RTL, a Johnson divide-by-4 cleared the divider, and the kit's integrated clock gate left -0.129 ns from 0.28 ns of skew between the enable flop and the gate.
 The divide-by-4 is now a two-flop Johnson count on VCO_CLK itself with no clock gate: 0.109 ns of setup slack at ss_n40C_1v60 and 0.099 ns of hold at ff_n40C_1v95, with no violation. After DONE the window count holds because the synchronised window stays low, and the two divider flops keep toggling.
+
+## Flow bench stopped under make test
+
+In the clean-clone CI run of commit dd8caba the flow bench stopped in the floorplan with "No rule to make target 2_1_floorplan.sdc", and the three logic flow rows had no figure, while the same bench through `signoff sim` had passed.
+`make test` starts signoff from a recipe of `make -j2`, and the -j2 in MAKEFLAGS reached the flow's own make through signoff and the bench, which then ran the stock flow's steps in parallel out of order.
+The bench now clears MAKEFLAGS and runs the flow with `make -j1`; with MAKEFLAGS set to -j2 it gave 0.109 ns of setup slack, 0.099 ns of hold slack and no violation (`signoff sim`).
