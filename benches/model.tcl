@@ -13,17 +13,32 @@ if {![file exists $built]} {
 }
 file copy -force $built [file join $folder cavot_vco.osdi]
 
-# Run the whole circuit at 0.6 V, and each code's ring block sweep once its frequency is known
-# The sweep's holds follow that frequency, so that a fast code is not held as long as the
+# Run the whole circuit at 0.6 V code after code, and each code's ring block sweep once its
+# frequency is known
+# Each run after the first of a chain is held for nine periods at the frequency of the code
+# below, and a run that shows no clock in that time is run again for the full 60 ns. The
+# sweep's holds follow the code's own frequency, so that a fast code is not held as long as the
 # slowest code of the slow corner.
 proc follow {name table} {
-    global circuit sweeps
-    if {[regexp {^code([0-9]+)$} $name -> code]} {
-        set f06 [lindex [bench::code_read $code $table] 0]
+    global circuit sweeps holds
+    if {[regexp {^code([0-9]+)(_again)?$} $name -> code again]} {
+        set hold [dict get $holds $code]
+        set f06 [lindex [bench::code_read $code $table $hold] 0]
+        if {$f06 eq "none" && $hold < $bench::code_hold} {
+            bench::say "code $code: no clock in [format %.1f [expr {$hold * 1e9}]] ns, run again for [format %.0f [expr {$bench::code_hold * 1e9}]] ns"
+            dict set holds $code $bench::code_hold
+            return [dict create jobs [list [bench::code_job 0.6 $code $bench::code_hold code${code}_again]]]
+        }
         dict set circuit $code $f06
-        set holds [model::holds $code $f06]
-        dict set sweeps $code holds $holds
-        return [dict create jobs [list [model::sweep_job $code $holds]]]
+        set sweep_holds [model::holds $code $f06]
+        dict set sweeps $code holds $sweep_holds
+        set jobs [list [model::sweep_job $code $sweep_holds]]
+        set next [expr {$code + 1}]
+        if {$next < 16 && $next ni $model::chain_heads} {
+            dict set holds $next [model::comparison_hold $f06]
+            lappend jobs [bench::code_job 0.6 $next [dict get $holds $next]]
+        }
+        return [dict create jobs $jobs]
     }
     if {[regexp {^block([0-9]+)$} $name -> code]} {
         dict set sweeps $code points [model::sweep_read $code $table [dict get $sweeps $code holds]]
@@ -32,7 +47,16 @@ proc follow {name table} {
 }
 set circuit {}
 set sweeps {}
-bench::run_many [lmap code $codes {bench::code_job 0.6 $code}] 3 follow
+set holds {}
+foreach code $model::chain_heads {
+    dict set holds $code $bench::code_hold
+}
+bench::run_many [lmap code $model::chain_heads {bench::code_job 0.6 $code}] 3 follow
+foreach code $codes {
+    if {![dict exists $circuit $code]} {
+        error "model: the whole circuit was never run at code $code"
+    }
+}
 
 # Collect the fit points
 set points {}

@@ -283,38 +283,47 @@ proc bench::any_clock {frequencies} {
 }
 
 # One code at one control voltage, from enable
-proc bench::code_job {vcont code} {
+proc bench::code_job {vcont code {hold {}} {name {}}} {
     variable code_hold
+    if {$hold eq ""} {
+        set hold $code_hold
+    }
+    if {$name eq ""} {
+        set name code$code
+    }
     set vdd [vdd]
     set body [fixture $vcont "PWL(0 0 1n 0 1.1n $vdd)" [trim_sources $code]]
     # A 20 ps step moved no code's frequency by more than 0.05 % against 10 ps (tt,
     # extracted ring), inside the 0.2 % that a step may cost.
     set control "save v(OUT_I)
-tran 20p [format %.4gn [expr {$code_hold * 1e9}]]
-wrdata code$code.txt v(OUT_I)"
-    return [list code$code [deck "Cavot code $code at VCONT $vcont" $body $control 1] code$code.txt]
+tran 20p [format %.4gn [expr {$hold * 1e9}]]
+wrdata $name.txt v(OUT_I)"
+    return [list $name [deck "Cavot code $code at VCONT $vcont" $body $control 1] $name.txt]
 }
 
 # Frequency, or none, and OUT_I swing of one code's run
-proc bench::code_read {code data} {
+proc bench::code_read {code data {hold {}}} {
     variable code_hold
+    if {$hold eq ""} {
+        set hold $code_hold
+    }
     set vdd [vdd]
     set time [measure::column $data time]
     set out [measure::column $data v(out_i)]
 
     # Swing between the settled levels over the second half of the run, after the ring has
     # started. An output that stays on one side of VDD/2 keeps its peak-to-peak swing.
-    set from [expr {$code_hold / 2.0}]
-    if {[catch {measure::settled_swing_pct $time $out $vdd $from $code_hold} swing options]} {
+    set from [expr {$hold / 2.0}]
+    if {[catch {measure::settled_swing_pct $time $out $vdd $from $hold} swing options]} {
         if {[lrange [dict get $options -errorcode] 0 1] ne {MEASURE LEVELS}} {
             return -options $options $swing
         }
-        lassign [Slice $time $out $from $code_hold] part values
+        lassign [Slice $time $out $from $hold] part values
         set swing [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $vdd * 100.0}]
     }
 
     # A code with no steady clock is kept as none; the search's count there is unknown
-    if {[catch {measure::frequency_window $time $out $vdd 0.0 $code_hold} result]} {
+    if {[catch {measure::frequency_window $time $out $vdd 0.0 $hold} result]} {
         say "code $code: no steady clock ($result)"
         return [list none $swing]
     }

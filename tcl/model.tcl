@@ -19,6 +19,11 @@ namespace eval model {
     # Codes swept over every level; the others take the first level alone, which cut the fit's
     # transients by a third and moved no corner's model error at 0.6 V above 1.8 %
     variable band_codes {0 5 10 15}
+    # Codes whose whole-circuit run starts a chain; each later code of a chain is held for nine
+    # periods at the frequency of the code below it, which runs slower
+    variable chain_heads {0 6 11}
+    # Time from the start of a whole-circuit run to its first settled period
+    variable start_time 25e-9
     # A ring node whose differential swing stays under this share of VDD has stopped
     # A ring near its stop at ff -40 C runs steadily with 0.11 to 0.18 V of differential swing.
     variable stopped_swing 0.02
@@ -101,6 +106,15 @@ proc model::block_subckt {} {
 [join $loads \n]
 .ends cavot_ring_block
 "
+}
+
+# Length of a code's whole-circuit run at 0.6 V, for a code whose neighbour below runs at f_below
+proc model::comparison_hold {f_below} {
+    variable start_time
+    if {![string is double -strict $f_below] || $f_below <= 0.0} {
+        return $bench::code_hold
+    }
+    return [expr {min($bench::code_hold, $start_time + 9.0 / $f_below)}]
 }
 
 # Holds of a code's fit levels, for a code whose whole circuit runs at f06 at 0.6 V

@@ -169,3 +169,10 @@ test model_sweep_job_deck {
         }
     }
 }
+
+test model_comparison_hold {
+    # 25 ns to the first settled period and nine periods at 500 MHz
+    expect_near [model::comparison_hold 500e6] 43e-9 1e-12 "hold after a 500 MHz code"
+    expect_equal [model::comparison_hold none] $bench::code_hold "hold after a code with no clock"
+    expect_near [model::comparison_hold 100e6] $bench::code_hold 1e-15 "hold after a slow code"
+}

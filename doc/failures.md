@@ -259,6 +259,7 @@ The whole circuit now runs first, and each code's sweep holds its levels for the
 A job then took 2.9 to 3.4 minutes and 7.2 to 8.4 CPU-minutes beside two others (tt, ss_cold, ff_cold), and the planted model fault runs at tt alone through the row model_typical.
 In the clean-clone CI run of commit dd8caba the five model jobs still took 7.4 to 8.0 minutes each, and the run 31 min 37 s and 214 CPU-minutes, over both of CI's limits.
 Refitting that run's points with the codes other than 0, 5, 10 and 15 at 0.55 V alone moved the model error at 0.6 V to at most 1.75 % (ss_cold), so those codes now take that level alone, a third fewer fit transients.
+The whole circuit's runs at 0.6 V now go in three chains (codes 0 to 5, 6 to 10 and 11 to 15), and each run after a chain's first is held for 25 ns and nine periods at the frequency of the code below it, which runs slower, instead of 60 ns; a run that shows no clock in that time is run again for 60 ns. At tt the frequencies moved by at most 0.024 % against 60 ns runs, and the job took 1 min 55 s and 4.8 CPU-minutes alone on the machine, against 2 min 14 s and 6.1 with one level and 60 ns runs (`signoff sim`).
 
 ## Search logic missed setup in the flow
 
