@@ -18,8 +18,9 @@ After that, VCONT belongs to the PLL loop.
 
 ## Results
 
+The datasheet (`doc/datasheet.md`) gives every row at every corner with its limit and its extracted, schematic and model figures, the main curves, and what is not met; the table below matches it.
 The ring is drawn (`layout/cavot_ring.tcl`). Each cell of the table gives the figure of the whole circuit with the extracted ring (capacitance only) and, in parentheses, the same with the ring's schematic; the other blocks are schematics with junction areas and estimated wire loads in both.
-The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 742d39f on 2026-12-26; the CI run of commit 3d7bfb8, whose changes are to measurement code and tests, gave the same figures to the printed digits.
+The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 0629444 on 2026-12-26; the runs of commits 742d39f, 3d7bfb8 and dd8caba before it gave the same figures to the printed digits.
 The schematic figures come from `signoff sim signoff/cavot.toml search tuning quadrature --schematic` on commit 891554d, whose netlists differ from 742d39f only in the trim driver's pass PMOS (0.75 um there, 0.6 um now), which moves the segment gate settling and nothing else by more than the leakage of a few tenths of a microampere into VCONT.
 The benches changed between the two runs. In the extracted column the swing is read between the settled high and low levels and the largest step covers the neighbouring codes that the search visits, while the schematic column gives the swing from peak to peak and the largest step over all sixteen codes; the extracted run also used a 20 ps sweep, and device bypass in the search and code decks (`doc/failures.md`).
 
@@ -41,6 +42,9 @@ The benches changed between the two runs. In the extracted column the swing is r
 | supply current at 700 MHz | at most 5 mA (tt) | 4.51 mA (4.47 mA) | 4.31 mA (4.29 mA) | 4.34 mA (4.24 mA) | 4.62 mA (4.65 mA) | 4.71 mA (4.71 mA) |
 | quadrature, worst of 30 seeds | at most 4 deg | 3.92 deg (3.52 deg) | | | | |
 | quadrature sigma, rising / falling | stretch, at most 1.25 deg | 1.97 / 1.66 deg (1.45 / 1.24 deg) | | | | |
+| model against the whole circuit at 0.6 V, worst code | at most 3 % | 0.23 % | 1.77 % | 0.52 % | 0.92 % | 0.44 % |
+| search logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 (Icarus, no analog corner) | | | | |
+| routed search logic: setup slack, hold slack, violations | at least 0 ns, at least 0 ns, 0 | 0.109 ns, 0.099 ns, 0 (OpenROAD flow, timed at its own Liberty corners) | | | | |
 
 The schematic ring carries none of the extracted ring's wiring (about 79 fF a node), so it runs 30 to 60 % faster: its codes are too fast for the trim at the ff corners (code 0000 at 34 and 22 % above 500 MHz, VALID low), and the node capacitance was set on the extracted ring.
 The band top misses at tt, ff_cold and ff_hot, and the band bottom at ff_hot, stand in `signoff/pending` with their attempts; every other row is met at every corner on the extracted ring.
@@ -103,12 +107,15 @@ make test
 It runs the tests of the measurement and fit code and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/` (the configurations side by side, each log printed whole when all have ended), then prints `signoff/pending`.
 Inside signoff, the search logic's testbench runs as the bench `logic` (`benches/logic.tcl`, Icarus), the stock OpenROAD flow as the bench `flow` (`benches/flow.tcl`), and the model against the whole circuit as the bench `model` (`benches/model.tcl`).
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
-On this machine (8 cores) `.ci/run` took 21 min 37 s and 135 CPU-minutes (user and system) in a clean-clone run of commit 3d7bfb8 with an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0; the run of 742d39f before it took 24 min 37 s and 155 CPU-minutes, so a crowded machine varies the figures by some minutes. Before the benches were cut it took 33 min 52 s and 204 CPU-minutes (commit ae19d06, `doc/failures.md`).
+On this machine (8 cores) `.ci/run` took 25 min 4 s and 174 CPU-minutes (171.9 user and 2.2 system) in a clean-clone run of commit 0629444 with an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0.
+The runs before it took 21 min 37 s and 135 CPU-minutes (commit 3d7bfb8, before the model, the logic bench and the flow were in signoff) and 31 min 37 s and 214 CPU-minutes (commit dd8caba, with a heavier model bench, `doc/failures.md`); before the benches were cut it took 33 min 52 s and 204 CPU-minutes (commit ae19d06).
 The search and tuning benches simulate only the codes that the search can visit or land on, and the search deck runs with device bypass and the usual trtol of 7, which ngspice would otherwise cut to 1 for its XSPICE devices.
-signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: in the run of 3d7bfb8 the search jobs took 8.5 to 12.7 minutes and the tuning jobs 8.0 to 12.0 minutes (a single tt search took 6.9 minutes with three other runs on the machine), the quadrature samples 0.7 to 1.3 minutes and the planted circuit fault 1.9 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`.
-A run on 2 cores was not made; at the CPU time above it would take 70 to 80 minutes, an estimate.
+signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: in the run of 0629444 the search jobs took 11.3 to 14.2 minutes, the tuning jobs 8.6 to 11.5, the model jobs 4.9 to 5.6, the flow bench 3.8, the quadrature samples 0.6 to 1.3 minutes and the logic bench 8 s, and the planted faults then took 2.1 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`.
+A run on 2 cores was not made; at the CPU time above it would take about 90 minutes, an estimate.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes), and writes the table to its run folder.
 `make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).
+`make bias CORNER=tt` runs the bias loop deck (closed-loop response and step of the bias lines, `benches/bias_loop.sp`) at one corner, outside CI.
+`make datasheet-plots RUN=build/signoff/cavot RUN_NAME="..."` redraws the datasheet's plots and `doc/plots/model_figures.txt` from the folder of a `signoff run signoff/cavot.toml` (gnuplot needed).
 `make layout` draws the ring with Magic into `build/layout`; `make all` and `make test` draw it first when the drawing is missing or older than its script, because the main configuration simulates the extracted ring.
 
 ## Tools

@@ -49,9 +49,9 @@ Run it from the pins with `make trim` (see the README).
 ## Performance
 
 Every figure below names where it comes from:
-- **E**, extracted: the whole circuit with the drawn ring extracted by Magic (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads, from `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit dd8caba;
+- **E**, extracted: the whole circuit with the drawn ring extracted by Magic (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads, from `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 0629444;
 - **S**, schematic: the same benches with every block a schematic, `signoff sim signoff/cavot.toml search tuning quadrature --schematic` on commit 891554d, whose netlists differ from the present ones only in the trim driver's pass PMOS (0.75 um there, 0.6 um now), and whose benches read the swing from peak to peak and the largest step over all sixteen codes;
-- **M**, model: the Verilog-A model with the parameters that the model bench fitted at that corner in the run of dd8caba, read at the landing codes of the tuning bench of that run by `doc/plots/datasheet_plots.tcl` (`doc/plots/model_figures.txt`).
+- **M**, model: the Verilog-A model with the parameters that the model bench fitted at that corner in the run of 0629444, read at the landing codes of the tuning bench of that run by `doc/plots/datasheet_plots.tcl` (`doc/plots/model_figures.txt`).
 
 The schematic ring carries none of the drawn ring's wiring (about 79 fF a node), so it runs 30 to 60 % faster, and its codes are too fast for the trim at the ff corners; the node capacitance was sized on the drawn ring.
 The band, KVCO and trim rows are judged at the worst code the search can land on.
@@ -60,16 +60,16 @@ The band, KVCO and trim rows are judged at the worst code the search can land on
 |---|---|---|---|---|---|---|---|
 | band_top, f at VCONT 0.2 V (MHz) | at least 700 | E | 672.9, missed | 877.5 | 719.9 | 597.1, missed | 559.3, missed |
 | | | S | 617.7 | 955.1 | 741.8 | 817.0 | 698.4 |
-| | | M | 677.4 | 863.2 | 713.9 | 600.0 | 558.4 |
+| | | M | 676.1 | 864.9 | 714.9 | 598.2 | 557.6 |
 | band_bottom, f at VCONT 1.0 V (MHz) | at most 350 | E | 313.0 | 214.5 | 257.6 | 339.8 | 408.9, missed |
 | | | S | 402.3 | 310.3 | 354.7 | 473.6 | 508.0 |
-| | | M | 310.8 | 213.1 | 257.0 | 340.8 | 411.1 |
+| | | M | 311.3 | 213.0 | 257.9 | 339.9 | 410.0 |
 | kvco_ratio, KVCO max/min over 350 to 700 MHz | at most 3.0 | E | 1.63 | 1.59 | 1.39 | 2.04 | 1.46 |
 | | | S | 2.83 | 4.36 | 4.18 | 1.31 | 1.39 |
-| | | M | 1.29 | 1.69 | 1.33 | 1.75 | 1.31 |
+| | | M | 1.33 | 1.65 | 1.28 | 1.86 | 1.37 |
 | trim_accuracy, distance from 500 MHz at VCONT 0.6 V after the search (%) | at most 8 | E | 1.69 | 1.16 | 3.62 | 2.35 | 3.93 |
 | | | S | 5.87 | 0.59 | 5.65 | 34.25 | 21.66 |
-| | | M | 1.41 | 1.13 | 3.98 | 2.31 | 4.09 |
+| | | M | 1.69 | 1.27 | 3.82 | 2.20 | 4.09 |
 | function_typical, the same at tt (%) | at most 8 | E | 1.69 | | | | |
 | code after the search, VALID | | E | 0101, 1 | 1111, 1 | 1111, 1 | 0000, 1 | 0010, 1 (can also land on 0001) |
 | untrimmed, code 1000 at 0.6 V (%) | reported | E | +19.1 | -32.3 | -26.4 | +77.0 | +45.2 |
@@ -85,8 +85,8 @@ The band, KVCO and trim rows are judged at the worst code the search can land on
 | | | S | 0.01 | 4.21 | 3.06 | 0.01 | 0.01 |
 | quadrature, worst of 30 seeds at 500 MHz (deg) | at most 4 (tt) | E | 3.92 (seed 25) | | | | |
 | | | S | 3.52 | | | | |
-| model_agreement, model against the whole circuit at 0.6 V, worst code (%) | at most 3 | M against E | 0.29 | 1.46 | 0.41 | 1.03 | 0.33 |
-| model_typical, the same at tt (%) | at most 3 | M against E | 0.29 | | | | |
+| model_agreement, model against the whole circuit at 0.6 V, worst code (%) | at most 3 | M against E | 0.23 | 1.77 | 0.52 | 0.92 | 0.44 |
+| model_typical, the same at tt (%) | at most 3 | M against E | 0.23 | | | | |
 | logic_bench, failed checks of the search logic's testbench | 0 | logic | 0, and 8 failed checks in the two listed misses | | | | |
 | logic_reset, outputs unknown after reset | 0 | logic | 0 | | | | |
 | logic_setup, worst setup slack of the routed logic (ns) | at least 0 | flow | 0.109 | | | | |
@@ -108,6 +108,7 @@ The ring alone, extracted, holds its stage-2 to stage-4 skew to 0.10 ps at tt, 0
   Both stand in `signoff/pending` with their attempts; the cell's floor, clamp and tail are to be redesigned.
 - The stretch rows f_top_typical and the two quadrature sigma rows are missed. They gate nothing.
 - At ss, 1.98 V and -40 C, outside the locked corners, the KVCO ratio is 3.70 (see the README's crossing table); it stands in `signoff/pending`.
+- The model is compared at every code whose OUT_I has a clock at 0.6 V; ff_cold code 1111 and ff_hot codes 1101 to 1111 have none (see Model), and that stands in `signoff/pending`.
 
 ## Model
 
@@ -126,24 +127,35 @@ The load of each output is the base (4 units) and the enabled segments (the code
 The ring's frequency rises with that load as f_top load^steepness / (load^steepness + u_half^steepness), and never falls below the floor that the swing clamp holds where the loads carry little, f_clamp exp(clamp_slope (VCONT - 0.6 V)), the two joined by a power sum of order sharpness.
 EN low holds the phase at zero and both outputs low, so start a simulation with EN low, as the macro powers up.
 
-The model bench (`benches/model.tcl`) fits the eight parameters at each corner to transients of the ring block (the ring with its bias, trim driver, wire loads and the converter inputs of all four stages): every code at VCONT 0.55 and 0.65 V, and codes 0000, 0101, 1010 and 1111 also at 0.2 and 1.0 V.
+The model bench (`benches/model.tcl`) fits the eight parameters at each corner to transients of the ring block (the ring with its bias, trim driver, wire loads and the converter inputs of all four stages): every code at VCONT 0.55 V, and codes 0000, 0101, 1010 and 1111 also at 0.65, 1.0 and 0.2 V.
 It writes the card into its run folder (`cavot_vco_fit.txt`), runs the model in ngspice at 0.6 V for every code, and compares it with separate runs of the whole circuit at 0.6 V, so that the agreement is not a fit residual.
+The parameters it fitted in the clean-clone CI run of commit 0629444, printed to six digits:
+
+| corner | f_top (Hz) | u_half | steepness | f_clamp (Hz) | v_threshold (V) | exponent | sharpness | clamp_slope (1/V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.22931e+13 | 6.48777e+08 | 0.558141 | 2.96711e+08 | 0.560334 | 1.06592 | 6.26673 | -0.188465 |
+| ss_cold | 1.26108e+09 | 26.9786 | 1.32078 | 2.25627e+08 | 0.735651 | 1.06726 | 3.83186 | -0.144239 |
+| ss_hot | 1.37796e+09 | 37.9338 | 1.07138 | 2.48172e+08 | 0.348413 | 1.50841 | 2.57601 | -0.115842 |
+| ff_cold | 3.96213e+09 | 66.4986 | 0.92257 | 2.13311e+08 | 0.811689 | 0.548627 | 1 | -0.344412 |
+| ff_hot | 3.10535e+09 | 63.7763 | 1.09547 | 2.99675e+08 | 0.648065 | 0.707727 | 1 | -0.0936823 |
+
+At tt the fit runs into the law's power-law limit (f_top and u_half both large, only their ratio matters), where the ring's response has no visible ceiling over the codes.
 The model does not describe the ring's stop at its strongest loads: at tt from code 1100 near VCONT 0.2 V, at ff_cold from code 1110 at 0.55 V, and at 0.6 V at ff_cold code 1111 and ff_hot codes 1101 to 1111, where OUT_I of the whole circuit has no clock.
 No code the search visits or lands on is among them, and the bench leaves them out of its comparison and names them.
 
 ## Curves
 
-Each plot is drawn by `doc/plots/datasheet_plots.tcl` from the run folder of `signoff run signoff/cavot.toml` (`make datasheet-plots RUN=... RUN_NAME=...`), here the clean-clone CI run of commit dd8caba, and names that run in its title.
+Each plot is drawn by `doc/plots/datasheet_plots.tcl` from the run folder of `signoff run signoff/cavot.toml` (`make datasheet-plots RUN=... RUN_NAME=...`), here the clean-clone CI run of commit 0629444, and names that run in its title.
 
 ![Frequency against VCONT, every code, each corner](plots/model_curves.png)
 
-Frequency of OUT_I against VCONT for every code at each corner: the model's curves (lines), the ring block points that the model bench fitted them to, and the whole circuit at 0.6 V (open circles). The dashed lines mark 350 and 700 MHz.
+Frequency of OUT_I against VCONT for every code at each corner: the model's curves (lines), the ring block points that the model bench fitted them to, and the whole circuit at 0.6 V (open circles). The horizontal lines mark 350 and 700 MHz.
 Near VCONT 0.2 V the strongest codes stop at tt and at the ff corners, which the model does not describe (see Model).
 
 ![KVCO across the band](plots/kvco.png)
 
 KVCO against frequency at each landing code, from the tuning bench's 50 mV sweep of the extracted ring.
-The KVCO ratio of the kvco_ratio row is taken over the segments between 350 and 700 MHz (dashed).
+The KVCO ratio of the kvco_ratio row is taken over the segments between 350 and 700 MHz (vertical lines).
 
 ![Trimmed and untrimmed frequency](plots/trim.png)
 
@@ -161,8 +173,8 @@ The drawn ring, 2 by 2 cells with common-centroid input pairs and one fingered r
 
 Cavot has one feedback loop besides the ring itself: the low-voltage cascode mirror of cavot_bias, in which IREF drives the reference device's gate, and NCAS, made from IREF through a PMOS mirror, sets the cascode whose drain is IREF.
 The loop is shown stable by `benches/bias_loop.sp` (`make bias CORNER=...`), which drives the whole macro with the extracted ring and its real loads and reports the closed-loop response from a current into IREF to NBIAS, NCAS and PBIAS and a 10 % step of IREF with the ring running.
-At every locked corner the response has no peaking (0 dB) with the ring enabled or stopped, its bandwidth is 41 to 89 MHz, and the step overshoots by at most 0.163 % (NBIAS at ff_cold) and settles within 2 % in 8.6 to 14.7 ns (`signoff sim` of the deck at each corner on the netlists of commit b2cf974, which dd8caba keeps).
-A loop-gain measurement by double injection on a copy of the block broken at the reference cascode's drain, outside the project, gave 49 to 54 dB of DC gain and 85.7 to 90.6 degrees of phase margin at 51 to 88 MHz.
+At every locked corner the response has no peaking (0 dB) with the ring enabled or stopped, its bandwidth is 41 to 89 MHz, and the step overshoots by at most 0.163 % (NBIAS at ff_cold) and settles within 2 % in 8.6 to 14.7 ns (`signoff sim` of the deck at each corner on the netlists of commit b2cf974, which 0629444 keeps).
+A loop-gain measurement by double injection on a scratch copy of the block broken at the reference cascode's drain, which the project does not keep, gave 49 to 54 dB of DC gain and 85.7 to 90.6 degrees of phase margin at 51 to 88 MHz.
 No block is self-biased: every bias current is mirrored from the external IREF, which charges its own node, so zero current is no resting state.
 The other blocks hold no feedback amplifier: the delay cell's cross-coupled pair and the converter's cross-coupled inverters are positive feedback by design, the converter's preamp and core are open loop, and the trim driver is transmission gates and pull-ups.
 The ring's own start-up from EN is the startup row.
