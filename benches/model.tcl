@@ -80,9 +80,6 @@ puts $handle "* parameters of cavot_vco fitted at [bench::setting CORNER] to [ll
 puts $handle ".model cavot_vco_fit cavot_vco [model::model_line $params]"
 close $handle
 bench::say "fit over [llength $points] points, rms [format %.3f [expr {$rms * 100}]] %"
-foreach name $names value $params {
-    bench::say "fitted $name = [format %.6g $value]"
-}
 
 # Run the model at 0.6 V, every code
 set model_f [model::run_model $params 0.6 $codes]

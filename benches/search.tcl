@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 set vdd [bench::vdd]
 set half [expr {$vdd / 2.0}]
-set stop $bench::search_stop
 
 set search [bench::search_job]
 
@@ -42,7 +41,7 @@ if {[catch {measure::max_step_pct $frequencies} step]} {
     bench::figure max_step_pct $step
 }
 set time [measure::column $data time]
-foreach name {out_i vco_tap en trim0 trim1 trim2 trim3 done valid} {
+foreach name {out_i vco_tap en trim2 trim3} {
     set wave($name) [measure::column $data v($name)]
 }
 
@@ -64,17 +63,13 @@ if {$idle > 0.1 * $vdd} {
 }
 
 # Code and VALID from the pins
-set done [lindex [measure::crossings $time $wave(done) $half rise] 0]
+set pins [bench::search_pins $data]
+set done [dict get $pins done]
 if {$done eq ""} {
     error "search: DONE never rises"
 }
-set code 0
-foreach bit {0 1 2 3} {
-    if {[lindex $wave(trim$bit) end] > $half} {
-        incr code [expr {1 << $bit}]
-    }
-}
-set valid [expr {[lindex $wave(valid) end] > $half}]
+set code [dict get $pins code]
+set valid [dict get $pins valid]
 bench::say "DONE at [format %.1f [expr {$done * 1e9}]] ns, code $code, VALID $valid"
 
 bench::figure code $code
@@ -94,7 +89,7 @@ if {[catch {measure::frequency_window $time $wave(out_i) $vdd $first $second} re
 
 # Frequency after DONE, 20 periods at least
 # With fewer, the run gives no error figure, so the rows fail as not measured.
-if {[catch {measure::frequency_window $time $wave(out_i) $vdd $done $stop -skip 0 -periods 20} result]} {
+if {[catch {bench::after_done $data $done} result]} {
     set periods 0
     if {[lindex $::errorCode 0] eq "MEASURE" && [lindex $::errorCode 1] eq "PERIODS"} {
         set periods [lindex $::errorCode 2]

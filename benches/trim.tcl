@@ -17,8 +17,6 @@ proc report {line status} {
 
 proc main {} {
     global corner
-    set vdd [bench::vdd]
-    set half [expr {$vdd / 2.0}]
     set stop $bench::search_stop
 
     # Run the search deck alone
@@ -27,24 +25,18 @@ proc main {} {
         report "trim $corner: error: the search did not run ([string map {\n " "} $tables])" 1
     }
     set data [lindex $tables 0]
-    set time [measure::column $data time]
-    foreach name {out_i trim0 trim1 trim2 trim3 done valid} {
-        set wave($name) [measure::column $data v($name)]
-    }
 
     # Read DONE, the code and VALID from the pins
-    set done [lindex [measure::crossings $time $wave(done) $half rise] 0]
-    if {$done eq "" || [lindex $wave(done) end] < $half} {
+    set pins [bench::search_pins $data]
+    set done [dict get $pins done]
+    if {$done eq "" || ![dict get $pins done_high]} {
         report "trim $corner: error: DONE is not high at the end of the\
             [format %.0f [expr {$stop * 1e9}]] ns search, so no code is read" 1
     }
-    set bits ""
-    foreach bit {3 2 1 0} {
-        append bits [expr {[lindex $wave(trim$bit) end] > $half}]
-    }
-    set valid [expr {[lindex $wave(valid) end] > $half}]
+    set bits [format %04b [dict get $pins code]]
+    set valid [dict get $pins valid]
     bench::say "DONE at [format %.1f [expr {$done * 1e9}]] ns, code $bits, VALID $valid"
-    bench::figure code [scan $bits %b]
+    bench::figure code [dict get $pins code]
     bench::figure valid $valid
     if {$valid} {
         set meaning "check count within 29 to 35, about 437 to 563 MHz: the search did not fail"
@@ -54,7 +46,7 @@ proc main {} {
     set line "trim $corner: code $bits, VALID $valid ($meaning; not a +-8 % screen)"
 
     # Measure OUT_I over 20 periods after DONE, as the search bench does
-    if {[catch {measure::frequency_window $time $wave(out_i) $vdd $done $stop -skip 0 -periods 20} measured]} {
+    if {[catch {bench::after_done $data $done} measured]} {
         report "$line, error: no frequency after DONE ([string map {\n " "} $measured])" 1
     }
     set frequency [expr {[dict get $measured frequency] / 1e6}]

@@ -224,6 +224,32 @@ wrdata search.txt v(OUT_I) v(VCO_TAP) v(EN) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) 
     return [list search [deck "Cavot search at VCONT 0.6 V" $body $control 1] search.txt]
 }
 
+# Pins at the end of a search run: DONE's first rising edge (empty if none), whether DONE is
+# still high, the code and VALID
+proc bench::search_pins {data} {
+    set half [expr {[vdd] / 2.0}]
+    set time [measure::column $data time]
+    set done_wave [measure::column $data v(done)]
+    set code 0
+    foreach bit {0 1 2 3} {
+        if {[lindex [measure::column $data v(trim$bit)] end] > $half} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return [dict create \
+        done [lindex [measure::crossings $time $done_wave $half rise] 0] \
+        done_high [expr {[lindex $done_wave end] > $half}] \
+        code $code \
+        valid [expr {[lindex [measure::column $data v(valid)] end] > $half}]]
+}
+
+# Frequency of OUT_I after DONE, over 20 periods at least
+proc bench::after_done {data done} {
+    variable search_stop
+    return [measure::frequency_window [measure::column $data time] \
+        [measure::column $data v(out_i)] [vdd] $done $search_stop -skip 0 -periods 20]
+}
+
 # The codes a search can visit, each measured at one control voltage
 # Starting from code 1000, every code that a count read one high or one low leads to is
 # simulated, so a corner needs about six codes instead of sixteen. Codes are queued as soon

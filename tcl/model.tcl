@@ -24,6 +24,11 @@ namespace eval model {
     variable chain_heads {0 6 11}
     # Time from the start of a whole-circuit run to its first settled period
     variable start_time 25e-9
+    # Fixed parameters of the law, as in model/cavot_vco.va: the base's units, the reference
+    # VCONT and the overdrive's smoothing
+    variable base_units 4.0
+    variable vcont_ref 0.6
+    variable smoothing 0.04
     # A ring node whose differential swing stays under this share of VDD has stopped
     # A ring near its stop at ff -40 C runs steadily with 0.11 to 0.18 V of differential swing.
     variable stopped_swing 0.02
@@ -342,18 +347,20 @@ proc model::Solve {matrix vector} {
 # Frequency law, the same as model/cavot_vco.va
 # params: f_top u_half steepness f_clamp v_threshold exponent sharpness clamp_slope
 proc model::frequency {params vcont code vdd} {
+    variable base_units
+    variable vcont_ref
     lassign $params f_top u_half steepness f_clamp v_threshold exponent sharpness clamp_slope
-    variable width
-    set load [expr {(4.0 + $code) * pow([Overdrive $vdd $vcont $v_threshold] / [Overdrive $vdd 0.6 $v_threshold], $exponent)}]
+    set load [expr {($base_units + $code) * pow([Overdrive $vdd $vcont $v_threshold] / [Overdrive $vdd $vcont_ref $v_threshold], $exponent)}]
     set ring [expr {$f_top * pow($load, $steepness) / (pow($load, $steepness) + pow($u_half, $steepness))}]
-    set floor [expr {$f_clamp * exp($clamp_slope * ($vcont - 0.6))}]
+    set floor [expr {$f_clamp * exp($clamp_slope * ($vcont - $vcont_ref))}]
     return [expr {pow(pow($ring, $sharpness) + pow($floor, $sharpness), 1.0 / $sharpness)}]
 }
 
 # Gate overdrive of a load, smoothed through its threshold
 proc model::Overdrive {vdd vcont threshold} {
-    set x [expr {($vdd - $vcont - $threshold) / 0.04}]
-    return [expr {0.04 * ($x > 30 ? $x : log(1.0 + exp($x)))}]
+    variable smoothing
+    set x [expr {($vdd - $vcont - $threshold) / $smoothing}]
+    return [expr {$smoothing * ($x > 30 ? $x : log(1.0 + exp($x)))}]
 }
 
 proc model::parameter_names {} {
@@ -463,24 +470,7 @@ wrdata model.txt [join $saved { }]
 .endc
 .end
 "
-    set folder [bench::setting DIR]
-    set deck [file join $folder model.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle $text
-    close $handle
-    bench::say "running the model"
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck > model.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "model: ngspice failed on the model ($message); see [file join $folder model.log]"
-    }
-    set line [jobs::ErrorLine [file join $folder model.log]]
-    if {$line ne ""} {
-        error "model: $line; see [file join $folder model.log]"
-    }
-    set data [measure::read_wrdata [file join $folder model.txt]]
+    set data [bench::run model $text model.txt]
     set time [measure::column $data time]
     set result {}
     foreach code $codes {

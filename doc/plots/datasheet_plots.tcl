@@ -16,18 +16,34 @@ if {$argc != 2} {
 }
 lassign $argv run label
 set out [file join $root doc plots]
-set corners {tt ss_cold ss_hot ff_cold ff_hot}
-set vdds {tt 1.8 ss_cold 1.62 ss_hot 1.62 ff_cold 1.98 ff_hot 1.98}
 set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
 
-# Read a bench's log at one corner, or one sample
-proc log_lines {bench corner {sample {}}} {
-    global run
-    set folder [file join $run spec $bench $corner]
-    if {$sample ne ""} {
-        set folder [file join $folder $sample]
+# Take the corners and their supplies from the locked limits file
+set limits [file join $root signoff cavot.limits.toml]
+if {[catch {open $limits} handle]} {
+    stop "cannot read $limits: $handle"
+}
+set text [read $handle]
+close $handle
+set corners {}
+set vdds {}
+foreach block [lrange [split [string map {"\[\[" \x01} $text] \x01] 1 end] {
+    if {[string match "corner\]\]*" $block]} {
+        if {![regexp {name\s*=\s*"([^"]+)"} $block -> name] || ![regexp "vdd\\s*=\\s*($number)" $block -> vdd]} {
+            stop "a corner of $limits has no name or no vdd"
+        }
+        lappend corners $name
+        dict set vdds $name $vdd
     }
-    set file [file join $folder command.log]
+}
+if {[llength $corners] == 0} {
+    stop "$limits names no corner"
+}
+
+# Read a bench's log at one corner or sample
+proc log_lines {bench corner} {
+    global run
+    set file [file join $run spec $bench $corner command.log]
     if {[catch {open $file} handle]} {
         stop "cannot read $file: $handle"
     }
@@ -45,10 +61,18 @@ proc figure {lines name} {
     return [lindex [split [lindex $found 0] =] 1]
 }
 
-proc gnuplot {script} {
-    if {[catch {exec gnuplot << $script} message]} {
+# The model's fitted parameters at one corner, from its bench's figures
+proc model_params {corner} {
+    set lines [log_lines model $corner]
+    return [lmap name [model::parameter_names] {figure $lines $name}]
+}
+
+# Draw one PNG and check what was written
+proc gnuplot {png terminal script} {
+    if {[catch {exec gnuplot << "set terminal $terminal\nset output '$png'\nset termoption noenhanced\n$script"} message]} {
         stop "gnuplot failed: $message"
     }
+    check_size $png
 }
 
 proc check_size {png} {
@@ -67,7 +91,7 @@ set plots {}
 set panel 0
 foreach corner $corners {
     set lines [log_lines model $corner]
-    set params [lmap name [model::parameter_names] {figure $lines $name}]
+    set params [model_params $corner]
     set vdd [dict get $vdds $corner]
     set curves ""
     for {set code 0} {$code < 16} {incr code} {
@@ -95,10 +119,7 @@ foreach corner $corners {
     incr panel
 }
 set png [file join $out model_curves.png]
-gnuplot "set terminal png size 900,580 font 'sans,8'
-set output '$png'
-set termoption noenhanced
-$blocks
+gnuplot $png "png size 900,580 font 'sans,8'" "$blocks
 set multiplot layout 2,3 title \"Cavot frequency of OUT_I against VCONT, codes 0 to 15 from blue to red, extracted ring\\n$label\"
 set xrange \[0.2:1.0\]
 set yrange \[0:1400\]
@@ -113,7 +134,6 @@ set arrow from 0.2,700 to 1.0,700 nohead dt 2 lc rgb 'gray40'
 $plots
 unset multiplot
 "
-check_size $png
 
 # Model figures of the band rows at each corner's landing codes, the worst of them
 # The landing codes are those the tuning bench found; the model's band edges, KVCO ratio and
@@ -122,8 +142,7 @@ set table "# Model figures at the landing codes, from the fitted parameters of t
 append table "# Written by doc/plots/datasheet_plots.tcl from $label\n"
 append table "corner landing f_top_mhz f_bottom_mhz kvco_ratio error_pct freq_error_pct\n"
 foreach corner $corners {
-    set lines [log_lines model $corner]
-    set params [lmap name [model::parameter_names] {figure $lines $name}]
+    set params [model_params $corner]
     set vdd [dict get $vdds $corner]
     set landing ""
     foreach line [log_lines tuning $corner] {
@@ -148,7 +167,7 @@ foreach corner $corners {
         set error [expr {max($error, abs([model::frequency $params 0.6 $code $vdd] / 500e6 - 1.0) * 100.0)}]
     }
     append table [format "%s %s %.1f %.1f %.2f %.2f %.2f\n" $corner [join [lmap code $landing {format %04b $code}] ,] \
-        [expr {$top / 1e6}] [expr {$bottom / 1e6}] $ratio $error [figure $lines freq_error_pct]]
+        [expr {$top / 1e6}] [expr {$bottom / 1e6}] $ratio $error [figure [log_lines model $corner] freq_error_pct]]
 }
 set text [file join $out model_figures.txt]
 set handle [open $text w]
@@ -183,10 +202,7 @@ foreach corner $corners {
     }
 }
 set png [file join $out kvco.png]
-gnuplot "set terminal pngcairo size 800,520 font 'sans,10'
-set output '$png'
-set termoption noenhanced
-$blocks
+gnuplot $png "pngcairo size 800,520 font 'sans,10'" "$blocks
 set title \"Cavot KVCO against frequency at each landing code, 50 mV steps, extracted ring\\n$label\"
 set xlabel 'f of OUT_I (MHz)'
 set ylabel 'KVCO (MHz/V)'
@@ -198,7 +214,6 @@ set arrow from 350, graph 0 to 350, graph 1 nohead dt 2 lc rgb 'gray40'
 set arrow from 700, graph 0 to 700, graph 1 nohead dt 2 lc rgb 'gray40'
 plot [join $plots {, }]
 "
-check_size $png
 
 # Trimmed frequency and the untrimmed one at each corner
 set data ""
@@ -217,10 +232,7 @@ foreach corner $corners {
     incr index
 }
 set png [file join $out trim.png]
-gnuplot "set terminal pngcairo size 700,460 font 'sans,10'
-set output '$png'
-set termoption noenhanced
-\$data << EOD
+gnuplot $png "pngcairo size 700,460 font 'sans,10'" "\$data << EOD
 ${data}EOD
 set title \"Cavot frequency at VCONT 0.6 V before and after the search, extracted ring\\n$label\"
 set ylabel 'f of OUT_I (MHz)'
@@ -233,7 +245,6 @@ plot \$data using 1:3:xtic(2) with points pt 5 ps 1.4 lc rgb '#c0392b' title 'un
      \$data using 1:4 with points pt 7 ps 1.4 lc rgb '#1f4e9c' title 'after DONE (band: 500 MHz +-8 %)', \
      \$data using 1:4:(stringcolumn(5)) with labels offset 0,-1.2 notitle
 "
-check_size $png
 
 # Quadrature error of each seed
 set data ""
@@ -242,10 +253,7 @@ for {set sample 1} {$sample <= 30} {incr sample} {
     append data "$sample [figure $lines phase_rise_deg] [figure $lines phase_fall_deg]\n"
 }
 set png [file join $out quadrature.png]
-gnuplot "set terminal pngcairo size 700,440 font 'sans,10'
-set output '$png'
-set termoption noenhanced
-\$data << EOD
+gnuplot $png "pngcairo size 700,440 font 'sans,10'" "\$data << EOD
 ${data}EOD
 set title \"Cavot OUT_I to OUT_Q phase error over 30 mismatch seeds, 500 MHz, tt, extracted ring\\n$label\"
 set xlabel 'seed'
@@ -259,4 +267,3 @@ set arrow from 0,-4 to 31,-4 nohead dt 2 lc rgb 'gray40'
 plot \$data using 1:2 with points pt 7 lc rgb '#1f4e9c' title 'rising edges', \
      \$data using 1:3 with points pt 5 lc rgb '#c0392b' title 'falling edges'
 "
-check_size $png

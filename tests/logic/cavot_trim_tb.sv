@@ -236,6 +236,17 @@ module cavot_trim_tb;
         edge_divisor = divisor;
     endtask
 
+    // reset the logic and restart the ring on CLK_REF
+    task automatic restart();
+        @(negedge CLK_REF);
+        RST_N = 1'b0;
+        repeat (2) @(posedge CLK_REF);
+        #1.0;
+        RST_N = 1'b1;
+        vco_align = 1'b1;
+        repeat (4) @(posedge CLK_REF);
+    endtask
+
     // pulse START away from the CLK_REF edges
     task automatic pulse_start(output real start_time);
         @(negedge CLK_REF);
@@ -328,13 +339,7 @@ module cavot_trim_tb;
         divided_ns = 4000.0 / final_mhz;
         for (int phase = 0; phase < EDGE_PHASES; phase++) begin
             // reset, restart the ring on CLK_REF and arm this phase's delay
-            @(negedge CLK_REF);
-            RST_N = 1'b0;
-            repeat (2) @(posedge CLK_REF);
-            #1.0;
-            RST_N = 1'b1;
-            vco_align = 1'b1;
-            repeat (4) @(posedge CLK_REF);
+            restart();
             check_delay_ns = divided_ns * phase / EDGE_PHASES;
             check_delay_armed = 1'b1;
 
@@ -392,13 +397,7 @@ module cavot_trim_tb;
 
         for (int run = 0; run < TABLE_RUNS; run++) begin
             // reset, restart the ring on CLK_REF and draw ring delays for this run
-            @(negedge CLK_REF);
-            RST_N = 1'b0;
-            repeat (2) @(posedge CLK_REF);
-            #1.0;
-            RST_N = 1'b1;
-            vco_align = 1'b1;
-            repeat (4) @(posedge CLK_REF);
+            restart();
             vco_delay_ns = phase_span_ns * $dist_uniform(phase_seed, 0, 999) / 1000.0;
             phase_draws = 1'b1;
 
