@@ -30,16 +30,17 @@ wrdata quadrature$attempt.txt v(OUT_I) v(OUT_Q)"
     return [list $f $phase]
 }
 
-# Frequency at three control voltages in one transient, to aim the phase runs
+# Frequency at two control voltages in one transient, to aim the phase runs
 # Four periods a level, settled within 0.5 %, are enough here, because only the first phase
 # run's VCONT comes from them and the phase runs measure their own frequency. The period
 # glides for about 10 ns after each step, as VCONT and the segment gate follow.
 proc probe {levels} {
     global vdd code
-    set holds {25e-9 25e-9 25e-9}
+    set holds [lrepeat [llength $levels] 25e-9]
+    set stop [tcl::mathop::+ {*}$holds]
     set body [bench::fixture [bench::steps $levels $holds] "PWL(0 0 1n 0 1.1n $vdd)" [bench::trim_sources $code]]
     set control "save v(OUT_I)
-tran 20p 75n
+tran 20p [format %.6gn [expr {$stop * 1e9}]]
 wrdata probe.txt v(OUT_I)"
     set data [bench::run probe [bench::deck "Cavot frequency at VCONT [join $levels {, }]" $body $control] probe.txt]
     set time [measure::column $data time]
@@ -66,13 +67,10 @@ proc aim {v1 f1 v2 f2} {
     return [format %.4f [expr {min(1.0, max(0.2, $next))}]]
 }
 
-# Aim from the probe segment that holds 500 MHz, or the nearest one
-set points [probe {0.55 0.65 0.75}]
-lassign $points va fa vb fb vc fc
-set v1 [expr {($fb - $target) * ($fc - $target) <= 0 ? $vb : $va}]
-set f1 [expr {$v1 == $vb ? $fb : $fa}]
-set v2 [expr {$v1 == $vb ? $vc : $vb}]
-set f2 [expr {$v1 == $vb ? $fc : $fb}]
+# Aim along the line through the two probe points
+# No third level is probed: in the clean-clone CI run of commit 34a8699, 500 MHz lay between
+# 0.55 and 0.65 V at all 30 seeds, where the aim used those two points alone.
+lassign [probe {0.55 0.65}] v1 f1 v2 f2
 
 # Set VCONT to 500 MHz within 1%, at most three phase runs
 set attempt 0
