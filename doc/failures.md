@@ -261,6 +261,9 @@ In the clean-clone CI run of commit dd8caba the five model jobs still took 7.4 t
 Refitting that run's points with the codes other than 0, 5, 10 and 15 at 0.55 V alone moved the model error at 0.6 V to at most 1.75 % (ss_cold), so those codes now take that level alone, a third fewer fit transients.
 The whole circuit's runs at 0.6 V now go in three chains (codes 0 to 5, 6 to 10 and 11 to 15), and each run after a chain's first is held for 25 ns and nine periods at the frequency of the code below it, which runs slower, instead of 60 ns; a run that shows no clock in that time is run again for 60 ns. At tt the frequencies moved by at most 0.024 % against 60 ns runs, and the job took 1 min 55 s and 4.8 CPU-minutes alone on the machine, against 2 min 14 s and 6.1 with one level and 60 ns runs (`signoff sim`).
 In the clean-clone CI run of commit 0629444 the model jobs took 4.9 to 5.6 minutes and the run 25 min 4 s and 174 CPU-minutes, within CI's limits; the model error at 0.6 V was 0.23 % at tt, 1.77 % at ss_cold, 0.52 % at ss_hot, 0.92 % at ff_cold and 0.44 % at ff_hot.
+A second clean-clone run, of commit 34a8699, whose changes moved no figure, took 26 min 49 s and 185.5 CPU-minutes, over the 180 of CI: every job ran 5 to 10 % longer.
+The quadrature probe then lost its third level (0.75 V): at all 30 seeds 500 MHz lay between the first two, which alone set the aim, so the phase runs did not change (the nominal tt sample gave the same 0.0013 and -0.1447 degrees with two levels and with three), and each sample saved a third of its probe.
+The run of commit bc4c045 took 24 min 47 s and 168 CPU-minutes with every figure as before.
 
 ## Search logic missed setup in the flow
 
