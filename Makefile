@@ -69,10 +69,26 @@ trim: all
 	exit $$status
 
 # frequency and KVCO against VCONT for every code, or those in CODES, JOBS ngspice runs at once
+# signoff keeps the bench's output in command.log, so the table file is followed instead while
+# the bench appends each code's rows. signoff runs in the background with SIGINT restored, because
+# a background job of the recipe's shell would otherwise ignore an interrupt.
 JOBS ?= $(shell nproc)
 CODES ?=
+SWEEP_DIR = build/signoff/sweep.sim.sweep/spec/sweep/$(CORNER)
 sweep: all
-	JOBS=$(JOBS) CODES="$(CODES)" signoff sim benches/sweep.toml sweep --corner $(CORNER)
+	@echo "sweep $(CORNER): codes $(or $(strip $(CODES)),0 to 15), two ngspice runs of the whole circuit each, through signoff sim"
+	@echo "sweep $(CORNER): table in $(SWEEP_DIR)/sweep_table.txt"
+	@rm -f $(SWEEP_DIR)/sweep_table.txt
+	@(trap - INT QUIT; JOBS=$(JOBS) CODES="$(CODES)" exec signoff sim benches/sweep.toml sweep --corner $(CORNER)) & sim=$$!; \
+	until [ -f $(SWEEP_DIR)/sweep_table.txt ] || ! kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	if [ -f $(SWEEP_DIR)/sweep_table.txt ]; then tail -n +1 -f --pid=$$sim $(SWEEP_DIR)/sweep_table.txt; fi; \
+	wait $$sim; status=$$?; \
+	if [ $$status -eq 0 ]; then echo "sweep $(CORNER): table in $(SWEEP_DIR)/sweep_table.txt"; \
+	else \
+	  echo "sweep $(CORNER): error: signoff sim ended with exit $$status; see $(SWEEP_DIR)/command.log"; \
+	  if [ -f $(SWEEP_DIR)/sweep_table.txt ]; then echo "sweep $(CORNER): rows so far in $(SWEEP_DIR)/sweep_table.txt"; fi; \
+	fi; \
+	exit $$status
 
 # closed-loop response and step of the bias lines, outside CI
 bias: all

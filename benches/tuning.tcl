@@ -59,6 +59,70 @@ if {[llength $sweeps] == 0} {
 }
 
 set worst [dict create f_top inf f_bottom 0 kvco 0 swing inf start 0]
+
+# Swing clamp of the cell, as drawn in its netlist
+proc clamp_device {} {
+    set file [file join $bench::root spice cavot_delay_cell.sp]
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^XDIP\s+OUTP\s+OUTP\s+VDD\s+VDD\s+(\S+)\s+(.*)$} $text -> model sizes]} {
+        error "tuning: no swing clamp XDIP in $file"
+    }
+    return [list $model $sizes]
+}
+
+# Clamp current against its drop, from a DC sweep of the device alone
+proc clamp_job {} {
+    lassign [clamp_device] model sizes
+    set body "VDD VDD 0 {vdd}
+VOUT OUT 0 {vdd}
+XCLAMP OUT OUT VDD VDD $model $sizes"
+    set control "dc VOUT 0 [bench::vdd] 0.005
+let drop = [bench::vdd] - v(OUT)
+let current = i(VOUT)
+wrdata clamp.txt drop current"
+    return [list clamp [bench::deck "Cavot swing clamp alone" $body $control] clamp.txt]
+}
+
+proc clamp_current {drop} {
+    global clamp_drops clamp_currents
+    set index [lsearch -sorted -real -decreasing -bisect $clamp_drops $drop]
+    set index [expr {max(0, min($index, [llength $clamp_drops] - 2))}]
+    set d0 [lindex $clamp_drops $index]
+    set d1 [lindex $clamp_drops $index+1]
+    set i0 [lindex $clamp_currents $index]
+    set i1 [lindex $clamp_currents $index+1]
+    return [expr {$i0 + ($drop - $d0) * ($i1 - $i0) / ($d1 - $d0)}]
+}
+
+# Mean clamp current at each sweep point, from OUT2P over the second half of the point
+proc clamp_points {code tables} {
+    global vdd
+    set result {}
+    foreach half [bench::sweep_halves] data $tables {
+        lassign $half levels holds lead
+        set time [measure::column $data time]
+        set node [measure::column $data v(xdut.out2p)]
+        set to 0.0
+        set first 1
+        foreach vcont $levels hold $holds {
+            set from $to
+            set to [expr {$from + $hold}]
+            if {$lead && $first} {
+                set first 0
+                continue
+            }
+            lassign [bench::Slice $time $node [expr {$from + $hold / 2.0}] $to] part values
+            set sum 0.0
+            foreach value $values {
+                set sum [expr {$sum + [clamp_current [expr {$vdd - $value}]]}]
+            }
+            lappend result $vcont [expr {abs($sum / max(1, [llength $values]))}]
+        }
+    }
+    return $result
+}
 set all_measured $complete
 set start_failed 0
 
@@ -90,7 +154,9 @@ proc swept {name table} {
     if {[dict size [dict get $halves $code]] < 2} {
         return {}
     }
-    set result [bench::sweep_result $code [list [dict get $halves $code a] [dict get $halves $code b]]]
+    set tables [list [dict get $halves $code a] [dict get $halves $code b]]
+    set result [bench::sweep_result $code $tables]
+    set clamp [clamp_points $code $tables]
     dict unset halves $code
     set sweep {}
     foreach {vcont f swing} [dict get $result points] {
@@ -116,6 +182,21 @@ proc swept {name table} {
         set ratio [measure::kvco_ratio $pairs]
         dict set worst kvco [expr {max([dict get $worst kvco], $ratio)}]
         bench::say "code $code: f(0.2 V) [format %.1f [expr {[dict get $edges f_top] / 1e6}]] MHz, f(1.0 V) [format %.1f [expr {[dict get $edges f_bottom] / 1e6}]] MHz, KVCO ratio [format %.3f $ratio]"
+
+        # What the ring keeps of its loads' tuning, and what the clamp carries in band
+        set f06 [dict get [dict create {*}$sweep] 0.60]
+        set top [expr {[dict get $edges f_top] / $f06}]
+        set bottom [expr {[dict get $edges f_bottom] / $f06}]
+        set in_band 0.0
+        foreach {vcont f} $sweep {
+            if {$f >= 350e6 && $f <= 700e6} {
+                set in_band [expr {max($in_band, [dict get $clamp $vcont])}]
+            }
+        }
+        bench::say "code $code: f(0.2 V)/f(0.6 V) [format %.3f $top], f(1.0 V)/f(0.6 V) [format %.3f $bottom], clamp current in band at most [format %.2f [expr {$in_band * 1e6}]] uA"
+        dict set worst ratio_top [expr {[dict exists $worst ratio_top] ? min([dict get $worst ratio_top], $top) : $top}]
+        dict set worst ratio_bottom [expr {[dict exists $worst ratio_bottom] ? max([dict get $worst ratio_bottom], $bottom) : $bottom}]
+        dict set worst clamp [expr {[dict exists $worst clamp] ? max([dict get $worst clamp], $in_band) : $in_band}]
     }
 
     # Enable steps at the VCONT of each band edge
@@ -136,6 +217,9 @@ wrdata $name.txt v(OUT_I) v(EN) i(VDD)"
 # Sweep 0.2 to 1.0 V, each code in two halves, then the enable steps
 set halves {}
 set starts {}
+set clamp_data [bench::run clamp [lindex [clamp_job] 1] clamp.txt]
+set clamp_drops [measure::column $clamp_data drop]
+set clamp_currents [lmap current [measure::column $clamp_data current] {expr {abs($current)}}]
 set sweep_jobs [concat {*}[lmap code $sweeps {bench::sweep_jobs $code}]]
 set tables [lrange [bench::run_many $sweep_jobs 2 swept] [llength $sweep_jobs] end]
 foreach start $starts data $tables {
@@ -164,6 +248,9 @@ if {$all_measured && $complete && [dict get $worst kvco] > 0} {
     bench::figure f_top_mhz [expr {[dict get $worst f_top] / 1e6}]
     bench::figure f_bottom_mhz [expr {[dict get $worst f_bottom] / 1e6}]
     bench::figure kvco_ratio [dict get $worst kvco]
+    bench::figure ratio_top [dict get $worst ratio_top]
+    bench::figure ratio_bottom [dict get $worst ratio_bottom]
+    bench::figure clamp_band_ua [expr {[dict get $worst clamp] * 1e6}]
 } else {
     bench::say "a sweep point gave no settled clock, so band and KVCO are not printed"
 }

@@ -422,9 +422,10 @@ proc bench::sweep_jobs {code} {
         set body [fixture [steps $levels $holds] "PWL(0 0 1n 0 1.1n $vdd)" [trim_sources $code]]
         # A 20 ps step moved the band edges and KVCO by at most 0.1 % against 10 ps (tt and
         # ss_cold, extracted ring), now that the swing is read from settled levels, not peaks.
-        set control "save v(OUT_I) v(OUT_Q)
+        # OUT2P is kept for the current of the cell's swing clamp, read by the tuning bench
+        set control "save v(OUT_I) v(OUT_Q) v(XDUT.OUT2P)
 tran 20p [format %.6gn [expr {$stop * 1e9}]]
-wrdata sweep$code$part.txt v(OUT_I) v(OUT_Q)"
+wrdata sweep$code$part.txt v(OUT_I) v(OUT_Q) v(XDUT.OUT2P)"
         lappend jobs [list sweep$code$part [deck "Cavot VCONT sweep, code $code, [lindex $levels 0] to [lindex $levels end] V" $body $control] sweep$code$part.txt]
     }
     return $jobs

@@ -58,6 +58,7 @@ if {[catch {
     source [file join $here test_measure.tcl]
     source [file join $here test_jobs.tcl]
     source [file join $here test_model.tcl]
+    source [file join $here test_sweep.tcl]
 } message]} {
     puts "cannot load the tests: $message"
     exit 1
