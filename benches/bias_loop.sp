@@ -48,8 +48,10 @@ set num_threads=1
 ac dec 40 1k 10g
 let nbias_db = vdb(iref)
 let ncas_db = vdb(xdut.ncas)
+let pbias_db = vdb(xdut.pbias)
 let nbias_peak = vecmax(nbias_db) - nbias_db[0]
 let ncas_peak = vecmax(ncas_db) - ncas_db[0]
+let pbias_peak = vecmax(pbias_db) - pbias_db[0]
 let nbias_corner = nbias_db[0] - 3
 let ncas_corner = ncas_db[0] - 3
 meas ac nbias_f3 when nbias_db=$&nbias_corner fall=1 > /dev/null
@@ -58,7 +60,7 @@ let nbias_bw_mhz = nbias_f3/1e6
 let ncas_bw_mhz = ncas_f3/1e6
 echo "nbias_bw_mhz = $&nbias_bw_mhz"
 echo "ncas_bw_mhz = $&ncas_bw_mhz"
-set peaks = ( $&nbias_peak $&ncas_peak )
+set peaks = ( $&nbias_peak $&ncas_peak $&pbias_peak )
 
 * Sweep again with the ring stopped
 alterparam enable=0
@@ -66,8 +68,10 @@ reset
 ac dec 40 1k 10g
 let nbias_db = vdb(iref)
 let ncas_db = vdb(xdut.ncas)
+let pbias_db = vdb(xdut.pbias)
 let nbias_peak_db = vecmax(nbias_db) - nbias_db[0]
 let ncas_peak_db = vecmax(ncas_db) - ncas_db[0]
+let pbias_peak_db = vecmax(pbias_db) - pbias_db[0]
 
 * Keep the larger peak
 if $peaks[1] gt nbias_peak_db
@@ -76,21 +80,29 @@ end
 if $peaks[2] gt ncas_peak_db
   let ncas_peak_db = $peaks[2]
 end
+if $peaks[3] gt pbias_peak_db
+  let pbias_peak_db = $peaks[3]
+end
 
 * Round to 0.001 dB, so that a flat response reads 0
 let nbias_peak_db = floor(nbias_peak_db*1000 + 0.5)/1000
 let ncas_peak_db = floor(ncas_peak_db*1000 + 0.5)/1000
+let pbias_peak_db = floor(pbias_peak_db*1000 + 0.5)/1000
 echo "nbias_peak_db = $&nbias_peak_db"
 echo "ncas_peak_db = $&ncas_peak_db"
+echo "pbias_peak_db = $&pbias_peak_db"
 let peak_db = nbias_peak_db
 if ncas_peak_db gt peak_db
   let peak_db = ncas_peak_db
+end
+if pbias_peak_db gt peak_db
+  let peak_db = pbias_peak_db
 end
 echo "peak_db = $&peak_db"
 
 * Step IREF with the ring running
 * The lines recover from the enable edge within 30 ns at every corner, before the step.
-save iref xdut.ncas outi
+save iref xdut.ncas xdut.pbias outi
 tran 10p 80n 0 20p
 
 * Time the ring after the step
@@ -104,7 +116,7 @@ set period = "$&period"
 
 * Average each line over one ring period to take out its ripple
 * Each average is placed at the middle of its window, so that it does not lag the line.
-linearize v(iref) v(xdut.ncas)
+linearize v(iref) v(xdut.ncas) v(xdut.pbias)
 let dt = time[1] - time[0]
 let last = length(time) - 1
 let width = floor($period/dt + 0.5)
@@ -121,12 +133,15 @@ let band = 0.02
 let settle = 0
 let overshoot_pct = 0
 let line = 1
-while line le 2
+while line le 3
   if line eq 1
     let wave = v(iref)
   end
   if line eq 2
     let wave = v(xdut.ncas)
+  end
+  if line eq 3
+    let wave = v(xdut.pbias)
   end
   let sum = integ(wave)
   let average = (sum[width, last] - sum[0, tail])/(width*dt)
@@ -149,11 +164,15 @@ while line le 2
   if line eq 2
     let ncas_overshoot_pct = overshoot
   end
+  if line eq 3
+    let pbias_overshoot_pct = overshoot
+  end
   let line = line + 1
 end
 let settle_ns = settle*1e9
 echo "nbias_overshoot_pct = $&nbias_overshoot_pct"
 echo "ncas_overshoot_pct = $&ncas_overshoot_pct"
+echo "pbias_overshoot_pct = $&pbias_overshoot_pct"
 echo "overshoot_pct = $&overshoot_pct"
 echo "settle_ns = $&settle_ns"
 .endc

@@ -9,30 +9,28 @@ vsupply vdd 0 {vdd}
 venable ensource 0 DC 0 PWL(0 0 1n 0 1.1n {vdd})
 renable ensource en 100
 
-* Hold VCONT, the segment gates and the floor gates at code 1000
-* G3 follows VCONT and F3 sits at 0 V, while G0 to G2 and F0 to F2 sit at VDD, each through
-* about the trim driver's resistance.
+* Hold VCONT and the segment gates at code 1000
+* G3 follows VCONT and G0 to G2 sit at VDD, each through about the trim driver's resistance.
 vcontrol vcontsource 0 {vcont}
 rcontrol vcontsource vcont {rsource}
 rgate3 vcontsource g3 {rsource}
 rgate2 vdd g2 {rsource}
 rgate1 vdd g1 {rsource}
 rgate0 vdd g0 {rsource}
-rfloor3 0 f3 {rsource}
-rfloor2 vdd f2 {rsource}
-rfloor1 vdd f1 {rsource}
-rfloor0 vdd f0 {rsource}
 
-* Make NBIAS and NCAS from a copy of the bias unit
+* Make NBIAS, NCAS and PBIAS from a copy of the bias unit
 ibiasn vdd nbias 100u
 xrefcasc nbias ncas refmid 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref refmid nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ibiasc vdd ncas 50u
 xcasdiode ncas ncas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+ibiasp pbias 0 100u
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcapnbias nbias 0 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcapncas ncas 0 0 0 sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcappbias pbias vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-xring out1p out1n out2p out2n out3p out3n out4p out4n vcont g0 g1 g2 g3 f0 f1 f2 f3 nbias ncas en vdd 0 cavot_ring
+xring out1p out1n out2p out2n out3p out3n out4p out4n vcont g0 g1 g2 g3 nbias ncas pbias en vdd 0 cavot_ring
 
 * Load every output node
 c1p out1p 0 {cnode}

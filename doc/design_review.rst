@@ -25,7 +25,7 @@ Plan review
    * - 2
      - At ss_cold near VCONT 1.0 V the loads are below threshold, so a cell can latch and the ring stop.
      - high
-     - The cross-coupled pair is small enough that the tail always overturns it. In the redesigned cell the floors beside the segments carry the tail at ss_cold, whose landing codes have most of them on, and a standard-threshold diode clamp on each output takes over beyond about 0.6 V of drop at every code (row 25). At ss_cold codes 0000 to 0111 still latch at 0.6 V; the search never visits them, and code 1000 runs at 285 MHz there.
+     - The cross-coupled pair is small enough that the tail always overturns it, and a PMOS current floor of 40% of the tail on each output keeps the outputs from collapsing. At ss_cold the loads leave triode between 0.5 and 0.7 V at the landing code 1111, which the model's clamp term follows (row 31); the curve stays monotonic and the swing full over 0.2 to 1.0 V.
      - ``tuning`` sweeps to 1.0 V at every corner and prints ``min_swing_pct`` over the whole span.
    * - 3
      - The untrimmed spread is near 3, not 2, and the extremes are ss_cold and ff_hot.
@@ -111,17 +111,17 @@ Review of the first cut
    * - 14
      - The untrimmed spread at code 1000 is 7.5, where the load device alone sets 3.95 to 4.47 and the trim covers 3.30.
      - high
-     - The cell was redesigned: no MIM on the ring nodes (an NMOS capacitor in inversion and the drawn ring's wiring instead), a wider input pair and a larger tail. A varactor node capacitance was tried in both orientations and not kept (doc/failures.md). The present cell (rows 23 to 27) has loads at L 0.65 um and floors switched with the segments, which give the slow corners the extra reach; the untrimmed spread at code 1000 is given in the README.
+     - The cell was redesigned: loads at L 0.35 um, no MIM on the ring nodes (an NMOS capacitor in inversion and the drawn ring's wiring instead), a wider input pair and a larger tail. A varactor node capacitance was tried in both orientations and not kept (doc/failures.md).
      - ``search`` prints ``untrimmed_pct`` and ``max_step_pct`` at every corner; the README states the spread and the between-corner estimate.
    * - 15
      - The sixteen codes span 1.80 at tt where the load conductance spans 2.74, and ff codes 10 to 15 give no clock.
      - high
-     - Cause found by calculation: the segments' channel at L 1 um added half the node capacitance by code 15. The segments are now 0.45 um fingers at L 0.65 um, each with its floor beside it. At tt the sixteen codes now span 3.4 (219.9 to 751.2 MHz, extracted whole circuit); codes 1100 to 1111 at ff_cold and 1001 to 1111 at ff_hot still give no clock, and the search visits none of them.
+     - Cause found by calculation: the segments' channel at L 1 um added half the node capacitance by code 15. The segments are now 0.45 um fingers at L 0.35 um. What remains of the loss is the conductance floor, a fixed part of the base.
      - The codes that ``search`` and ``tuning`` simulate at every corner, which are every code the search can visit or land on; ``make sweep`` runs all sixteen at any corner, outside CI.
    * - 16
      - A fixed tail cannot suit the ss_cold 350 MHz point and ff_cold at code 1000.
      - high
-     - Tail of 3.15 units, floors switched with the segments that carry it at the slow corners' codes, a standard-threshold diode clamp that keeps the ring out of its rail-to-rail mode near VCONT 1.0 V, a 56 um input pair whose gm leads the loads at code 1000 at ff, and a converter preamp that toggles on 20 mV.
+     - Tail of 3.15 units, a conductance floor that bounds the swing at ss_cold, a diode clamp that keeps the ring out of its rail-to-rail mode near VCONT 1.0 V, and a converter preamp that toggles on 20 mV.
      - The project's own row visited_swing, from ``tuning`` at every corner.
    * - 17
      - ff_cold at code 1000 runs above the 1.25 GHz that the flow was to time.
@@ -141,7 +141,7 @@ Review of the first cut
    * - 20
      - ss_cold at 135 MHz at code 1000 counts below 12 and is walked down to 0000.
      - medium
-     - The ring keeps ss_cold above 250 MHz at code 1000: 285.3 MHz in the extracted whole circuit, the least margin of the design, because the floors at code 1000 only just carry the tail there.
+     - The redesigned ring keeps ss_cold far above 250 MHz at code 1000.
      - Code 1000 at ss_cold, the first code that ``search`` simulates there.
    * - 21
      - Two long jobs set CI's wall time.
@@ -158,7 +158,8 @@ Review of the drawn ring
 ------------------------
 
 The drawn ring was reviewed from the clean-clone CI run of ae19d06, its netlists, its layout script and its search waveforms, with the load device's drain current taken from operating points at every corner.
-The cell was then redesigned: the fixed conductance floor and the low-threshold diode clamp are gone, a floor sits beside each load segment and is switched with it, and the clamp is a standard-threshold diode.
+A redesign of the cell's additions answering rows 23 to 27 was drawn, extracted and run through every bench of ``signoff/cavot.toml`` (commit 1dfcde4): no fixed floor, a floor of one 0.42 um finger at L 0.7 um beside each segment unit and switched with it, loads at L 0.65 um with a 16-unit base, a 56 um input pair and a standard-threshold diode clamp.
+It met band_bottom at every corner and band_top at ff_cold, but missed band_top at tt and ss_hot, start-up at ss_hot and the KVCO ratio at ff_cold, so the drawn cell was kept (doc/failures.md).
 
 .. list-table::
    :header-rows: 1
@@ -170,40 +171,40 @@ The cell was then redesigned: the fixed conductance floor and the low-threshold 
      - Fix
      - Test or run
    * - 23
-     - The ring kept only 0.72 to 0.84 of its load's tuning ratio, so the band missed at tt and at the ff corners. The fixed floor, about the size of the base, was most of the loss at the fast codes.
+     - The ring keeps only 0.72 to 0.84 of its load's tuning ratio, so the band misses at tt and at the ff corners. The fixed floor, about the size of the base, is most of the loss at the fast codes.
      - high
-     - No fixed floor. A floor of one 0.42 um finger at L 0.7 um sits beside each segment unit, its gate on the segment's own bit line (F0 to F3, low while the bit is set), so codes 0000 to 0010, where the ff corners land, keep the loads nearly alone. The loads are 0.45 um fingers at L 0.65 um with a base of 16 units.
+     - Not fixed. Floors switched with the segments left the fast codes bare (f(0.2 V)/f(0.6 V) 1.39 at ff_cold code 0000) but, to reach 460 MHz at code 1111 at ss_hot, cost tt and ss_hot more ratio than the fixed floor did (1.35 at tt code 0110 and at ss_hot code 1111), because a low-threshold floor at full gate drive spreads over the corners only about 1.5 times less than the loads. band_top at tt, ff_cold and ff_hot and band_bottom at ff_hot stand in signoff/pending with the attempts and the reckoning.
      - ``tuning`` prints f(0.2 V)/f(0.6 V), f(1.0 V)/f(0.6 V) and the clamp current in band at each landing code (``ratio_top``, ``ratio_bottom``, ``clamp_band_ua``), at every corner and at the crossings in the README.
    * - 24
      - A floor switched with the top trim bit would make the step from 0111 to 1000 about 47 % at tt.
      - high
-     - The floors are binary-weighted with the segments (1, 2, 4 and 8 fingers), so every step stays near u/(b + k u) at each corner.
-     - ``search`` prints ``max_step_pct`` over the neighbouring codes the search visits at every corner, 0111 to 1000 included; the README gives the sixteen-code tables.
+     - Not used. The redesign split its floors with the segments (1, 2, 4 and 8 fingers). Next to the codes its search visits, the steps reached 12.3 % at ff_cold (0000 to 0001) and 16.8 % at ss_cold (1000 to 1001, where code 0111 latched), from its code tables (extracted whole circuit at 0.6 V, ``signoff sim``).
+     - ``search`` prints ``max_step_pct`` over the neighbouring codes the search visits at every corner, 0111 to 1000 included.
    * - 25
      - Without a floor the tail overruns the loads at VCONT 1.0 V, and an enable step there starts into the common-mode latch.
      - high
-     - A standard-threshold PMOS diode on each output (w 8 um, l 0.15 um) takes the current that the loads cannot carry beyond about 0.6 V of drop. Floors alone latched tt codes 0000 to 0101 and every ss_cold code at 1.0 V; a larger cross-coupled pair changed nothing; clamps at l 0.35 and 0.25 um left ff_cold code 0000 latched (doc/failures.md).
-     - ``tuning``: the enable step at the band-bottom VCONT and the sweep to 1.0 V (function_span) at every corner and crossing; block runs with the enable step at 1.0 V itself are in doc/failures.md.
+     - The drawn cell keeps its fixed floor. In the redesign floors alone latched tt codes 0000 to 0101 and every ss_cold code at 1.0 V in block runs; a standard-threshold diode clamp, 8 um at L 0.15 um, held every landing code (at L 0.35 and 0.25 um ff_cold code 0000 still latched).
+     - ``tuning``: the enable step at the band-bottom VCONT and the sweep to 1.0 V (function_span) at every corner and crossing.
    * - 26
      - The band target ignored the search's landing window, whose worst landing is 515.6/(1+s) MHz.
      - high
-     - The shape budget is read against the landing window. The step at the fast corners' landing codes is 11 to 12 %, so band_top at ff_hot needs f(0.2)/f(0.6) of about 1.47 where the ring gives about 1.3; that row stands pending with its reckoning.
+     - The shape budget is read against the landing window. At ff_hot, with steps of 8.7 to 11.6 % at the landing codes, band_top needs f(0.2 V)/f(0.6 V) of about 1.47 to 1.55, against 1.43 to 1.47 from the load device alone, so that row's pending entry carries the reckoning and asks for it to be judged out of reach.
      - ``tuning`` at every corner, worst landing code.
    * - 27
-     - A standard-threshold clamp cannot hold ss_cold at VCONT 1.0 V alone, and the low-threshold clamp conducted in band at ff.
+     - A standard-threshold clamp cannot hold ss_cold at VCONT 1.0 V alone, and the low-threshold clamp conducts in band at ff.
      - high
-     - At ss_cold the landing codes have most floors on, which carry the tail at 1.0 V; the standard-threshold clamp stays off in band at every corner.
-     - ``tuning`` at ss_cold (sweep to 1.0 V) and ``clamp_band_ua`` at every corner.
+     - The drawn cell keeps its low-threshold clamp, whose current in band the tuning bench now prints. In the redesign the floors carried ss_cold at 1.0 V at its landing codes and the standard-threshold clamp carried at most 0.9 uA in band (ff_hot).
+     - ``tuning``: ``clamp_band_ua`` at every corner, the sweep to 1.0 V at ss_cold.
    * - 28
-     - The CI budget did not close with the model added.
+     - The CI budget does not close with the model added.
      - medium
      - Each bench simulates only what its figures need (row 21), and the budget is read from the measured run.
      - ``.ci/run``'s wall time and CPU-minutes, recorded in the README.
    * - 29
-     - The quadrature row passed at its worst seed with a rising-edge sigma of 1.97 degrees, which fails about 4 % of parts.
+     - The quadrature row passes at its worst seed with a rising-edge sigma of 1.97 degrees, which fails about 4 % of parts.
      - medium
-     - The input pair is 56 um wide (40 um before), which lowers its offset; the converters are unchanged.
-     - ``quadrature`` with its sigma rows (stretch).
+     - Not fixed; the input pair and the converters are unchanged. The sigma rows stay stretch rows and are printed.
+     - ``quadrature`` with its sigma rows.
 
 Review of the model, the logic flow and the production readout
 --------------------------------------------------------------

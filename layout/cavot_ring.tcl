@@ -2,8 +2,8 @@
 
 # Device sizes, one line a device: name, generator, total w, l, nf (um)
 set sizes {
-    XINP   nfet_01v8_lvt  56    0.15  8
-    XINN   nfet_01v8_lvt  56    0.15  8
+    XINP   nfet_01v8_lvt  40    0.15  8
+    XINN   nfet_01v8_lvt  40    0.15  8
     XTC    nfet_01v8      12.6  0.15  6
     XTS    nfet_01v8      12.6  0.5   6
     XENN   nfet_01v8_lvt  1     0.15  1
@@ -13,28 +13,22 @@ set sizes {
     XINVN  nfet_01v8      0.42  0.15  1
     XCCP   pfet_01v8      0.42  0.5   1
     XCCN   pfet_01v8      0.42  0.5   1
-    XDIP   pfet_01v8      8     0.15  2
-    XDIN   pfet_01v8      8     0.15  2
-    XLBP   pfet_01v8_lvt  7.2   0.65  16
-    XL0P   pfet_01v8_lvt  0.45  0.65  1
-    XL1P   pfet_01v8_lvt  0.9   0.65  2
-    XL2P   pfet_01v8_lvt  1.8   0.65  4
-    XL3P   pfet_01v8_lvt  3.6   0.65  8
-    XLBN   pfet_01v8_lvt  7.2   0.65  16
-    XL0N   pfet_01v8_lvt  0.45  0.65  1
-    XL1N   pfet_01v8_lvt  0.9   0.65  2
-    XL2N   pfet_01v8_lvt  1.8   0.65  4
-    XL3N   pfet_01v8_lvt  3.6   0.65  8
-    XF0P   pfet_01v8_lvt  0.42  0.7   1
-    XF1P   pfet_01v8_lvt  0.84  0.7   2
-    XF2P   pfet_01v8_lvt  1.68  0.7   4
-    XF3P   pfet_01v8_lvt  3.36  0.7   8
-    XF0N   pfet_01v8_lvt  0.42  0.7   1
-    XF1N   pfet_01v8_lvt  0.84  0.7   2
-    XF2N   pfet_01v8_lvt  1.68  0.7   4
-    XF3N   pfet_01v8_lvt  3.36  0.7   8
-    XCAPP  nfet_01v8      5     1.45  2
-    XCAPN  nfet_01v8      5     1.45  2
+    XFLP   pfet_01v8_lvt  3     0.5   1
+    XFLN   pfet_01v8_lvt  3     0.5   1
+    XDIP   pfet_01v8_lvt  4     0.35  1
+    XDIN   pfet_01v8_lvt  4     0.35  1
+    XLBP   pfet_01v8_lvt  1.8   0.35  4
+    XL0P   pfet_01v8_lvt  0.45  0.35  1
+    XL1P   pfet_01v8_lvt  0.9   0.35  2
+    XL2P   pfet_01v8_lvt  1.8   0.35  4
+    XL3P   pfet_01v8_lvt  3.6   0.35  8
+    XLBN   pfet_01v8_lvt  1.8   0.35  4
+    XL0N   pfet_01v8_lvt  0.45  0.35  1
+    XL1N   pfet_01v8_lvt  0.9   0.35  2
+    XL2N   pfet_01v8_lvt  1.8   0.35  4
+    XL3N   pfet_01v8_lvt  3.6   0.35  8
+    XCAPP  nfet_01v8      5     1.8   2
+    XCAPN  nfet_01v8      5     1.8   2
     XSTART nfet_01v8      0.42  0.15  1
     XDUM   nfet_01v8      0.42  0.15  1
     XENBP  pfet_01v8      0.84  0.15  1
@@ -46,14 +40,14 @@ foreach {name generator w l nf} $sizes {
 
 # Stage buses that run the full width and join the neighbouring cells
 set shared {A,VSS A,VSS:2 A,VSS:3 A,VDD A,VDD:2 A,EN A,NBIAS A,NCAS
-            B,VSS B,VDD B,VDD:2 B,EN B,NBIAS
-            C,VCONT C,G0 C,G1 C,G2 C,G3 C,F0 C,F1 C,F2 C,F3 C,VSS C,VSS:2 C,VSS:3}
+            B,VSS B,VDD B,VDD:2 B,EN B,NBIAS B,PBIAS
+            C,VCONT C,G0 C,G1 C,G2 C,G3 C,VSS C,VSS:2 C,VSS:3}
 
 # Spacing between separate devices, bus pitch and bus width
 set gap 2.0
 set pitch 0.8
 set buswidth 0.4
-set outp_trim 8.0
+set outp_trim 6.5
 
 file mkdir build/layout
 cd build/layout
@@ -460,9 +454,9 @@ proc draw_stage {} {
     set xinn 3.4
     set xrow 6.5
 
-    # loads, each half's base and segments abutted as one row, its floors beside them
-    set loadp {XLBP XL0P XL1P XL2P XL3P XF0P XF1P XF2P XF3P}
-    set loadn {XF3N XF2N XF1N XF0N XL3N XL2N XL1N XL0N XLBN}
+    # loads, each half's base and segments abutted as one row
+    set loadp {XLBP XL0P XL1P XL2P XL3P}
+    set loadn {XL3N XL2N XL1N XL0N XLBN}
     set ::bridges {}
     set x [place_row $loadp $xrow 0]
     set xmid [expr {$x + 1.4}]
@@ -549,11 +543,11 @@ proc draw_stage {} {
     # PMOS row
     set yb [expr {$end_a + 1.8}]
     set x [expr {$xoutp + 4.3}]
-    foreach name {XDIP XCCP} {
+    foreach name {XFLP XDIP XCCP} {
         set x [expr {[place $name $x $yb] + $gap}]
     }
     set x [expr {max($x, $xmid + 1.0)}]
-    foreach name {XCCN XDIN} {
+    foreach name {XCCN XDIN XFLN} {
         set x [expr {[place $name $x $yb] + $gap}]
     }
 
@@ -567,12 +561,12 @@ proc draw_stage {} {
     place XENP [expr {max($x + $gap, $device(XLBN,right) + 2.0)}] $yb
     set xenb [expr {$device(XENP,right) + 1.0}]
     set xngate [expr {$xenb + $pitch}]
-    set row_b {XINVP XENP XDIP XCCP XCCN XDIN}
+    set row_b {XINVP XENP XFLP XDIP XCCP XCCN XDIN XFLN}
     set yb_bus [expr {[row_top $row_b] + 1.2}]
-    set end_b [channel B $yb_bus {VDD OUTP VSS OUTN VDD:2 EN ENB NGATE NBIAS}]
+    set end_b [channel B $yb_bus {VDD OUTP VSS OUTN VDD:2 EN ENB NGATE NBIAS PBIAS}]
 
-    foreach name {XINVP XDIP XCCP XCCN XDIN} gate {EN OUTP OUTN OUTP OUTN} \
-            drain {ENB OUTP OUTP OUTN OUTN} {
+    foreach name {XINVP XFLP XDIP XCCP XCCN XDIN XFLN} gate {EN PBIAS OUTP OUTN OUTP OUTN PBIAS} \
+            drain {ENB OUTP OUTP OUTP OUTN OUTN OUTN} {
         gate_pin $name B $gate
         even_pin $name [expr {$device($name,left) - 0.5}] B VDD 1
         odd_pin $name [mid $name] [expr {$device($name,right) + 0.5}] B $drain
@@ -589,19 +583,18 @@ proc draw_stage {} {
     set xright [expr {$device(XLBN,right) + 0.8}]
 
     # MOS capacitors beside the loads, clear of their nwell
-    # The capacitors keep clear of the ENB and NGATE lines, whose metal4 runs up to channel B.
-    set x [expr {[place XCAPN [expr {max($xright, $xenb + $pitch) + 1.5}] $device(XLBN,ringb)] + 1.0}]
+    set x [expr {[place XCAPN [expr {$xright + 1.5}] $device(XLBN,ringb)] + 1.0}]
     place XCAPP $x $device(XLBN,ringb)
     set row_c [concat $loadp $loadn XCAPN XCAPP]
     set yc_bus [expr {[row_top $row_c] + 1.2}]
-    # Each output bus runs between two VSS tracks, away from F3, which all four stages share.
-    set end_c [channel C $yc_bus {VCONT G0 G1 G2 G3 F0 F1 F2 F3 VSS OUTP VSS:2 OUTN VSS:3}]
+    # Each output bus runs between two VSS tracks, away from G3, which all four stages share.
+    set end_c [channel C $yc_bus {VCONT G0 G1 G2 G3 VSS OUTP VSS:2 OUTN VSS:3}]
     foreach name {XCAPP XCAPN} gate {OUTP OUTN} {
         tie_strips $name
         gate_pin $name C $gate
         body_pin $name [expr {$device($name,left) + 0.3}] C VSS
     }
-    foreach p $loadp n [lreverse $loadn] gate {VCONT G0 G1 G2 G3 F0 F1 F2 F3} {
+    foreach p $loadp n [lreverse $loadn] gate {VCONT G0 G1 G2 G3} {
         gate_pin $p C $gate
         gate_pin $n C $gate
     }
@@ -691,7 +684,7 @@ foreach key $shared {
 }
 
 # supply and bias lines at the left edge, each labelled as its port
-set ports {VCONT G0 G1 G2 G3 F0 F1 F2 F3 NBIAS NCAS EN VDD VSS}
+set ports {VCONT G0 G1 G2 G3 NBIAS NCAS PBIAS EN VDD VSS}
 set i 0
 foreach net $ports {
     set x [expr {$x1 - 1.0 - $i * $pitch}]

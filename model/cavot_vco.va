@@ -24,11 +24,8 @@ module cavot_vco(VDD, VSS, VCONT, EN, TRIM0, TRIM1, TRIM2, TRIM3, OUT_I, OUT_Q);
     parameter real v_threshold = 0.5;
     parameter real exponent = 1 from (0:inf);
 
-    // floor beside each segment unit, in units of a segment at vcont_ref, fitted at each corner
-    parameter real floor_units = 1 from (0:inf);
-
     // fixed by the cell
-    parameter real base_units = 16 from (0:inf);
+    parameter real base_units = 4 from (0:inf);
     parameter real vcont_ref = 0.6;
     parameter real smoothing = 0.04 from (0:inf);
     parameter real edge_sharpness = 6 from (0:inf);
@@ -50,11 +47,10 @@ module cavot_vco(VDD, VSS, VCONT, EN, TRIM0, TRIM1, TRIM2, TRIM3, OUT_I, OUT_Q);
         code = code + 8 * bits;
 
         // load of each output in units of one segment unit at vcont_ref: the base and the
-        // enabled segments follow their gate overdrive at VCONT, and each enabled segment's
-        // floor is a fixed conductance
+        // enabled segments, all with their gates at VCONT, each following its gate overdrive
         drive = smoothing * ln(1 + exp((vdd - V(VCONT, VSS) - v_threshold) / smoothing));
         drive_ref = smoothing * ln(1 + exp((vdd - vcont_ref - v_threshold) / smoothing));
-        load = (base_units + code) * pow(drive / drive_ref, exponent) + code * floor_units;
+        load = (base_units + code) * pow(drive / drive_ref, exponent);
 
         // frequency of the ring against its load, rising towards f_top
         ring = f_top * pow(load, steepness) / (pow(load, steepness) + pow(u_half, steepness));

@@ -1,12 +1,12 @@
 * Cavot ring
 
-.subckt cavot_ring OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N OUT4P OUT4N VCONT G0 G1 G2 G3 F0 F1 F2 F3 NBIAS NCAS EN VDD VSS
+.subckt cavot_ring OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N OUT4P OUT4N VCONT G0 G1 G2 G3 NBIAS NCAS PBIAS EN VDD VSS
 
 * four stages, crossed from stage 4 back to stage 1
-XCELL1 OUT4N OUT4P OUT1P OUT1N VCONT G0 G1 G2 G3 F0 F1 F2 F3 NBIAS NCAS EN VDD VSS cavot_delay_cell
-XCELL2 OUT1P OUT1N OUT2P OUT2N VCONT G0 G1 G2 G3 F0 F1 F2 F3 NBIAS NCAS EN VDD VSS cavot_delay_cell
-XCELL3 OUT2P OUT2N OUT3P OUT3N VCONT G0 G1 G2 G3 F0 F1 F2 F3 NBIAS NCAS EN VDD VSS cavot_delay_cell
-XCELL4 OUT3P OUT3N OUT4P OUT4N VCONT G0 G1 G2 G3 F0 F1 F2 F3 NBIAS NCAS EN VDD VSS cavot_delay_cell
+XCELL1 OUT4N OUT4P OUT1P OUT1N VCONT G0 G1 G2 G3 NBIAS NCAS PBIAS EN VDD VSS cavot_delay_cell
+XCELL2 OUT1P OUT1N OUT2P OUT2N VCONT G0 G1 G2 G3 NBIAS NCAS PBIAS EN VDD VSS cavot_delay_cell
+XCELL3 OUT2P OUT2N OUT3P OUT3N VCONT G0 G1 G2 G3 NBIAS NCAS PBIAS EN VDD VSS cavot_delay_cell
+XCELL4 OUT3P OUT3N OUT4P OUT4N VCONT G0 G1 G2 G3 NBIAS NCAS PBIAS EN VDD VSS cavot_delay_cell
 
 * enable inverter
 XENBP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -3,13 +3,13 @@
 .subckt cavot_vco VDD VSS VCONT IREF EN TRIM0 TRIM1 TRIM2 TRIM3 OUT_I OUT_Q VCO_TAP
 
 * bias, with IREF as the tail gate line
-XBIAS IREF NCAS VDD VSS cavot_bias
+XBIAS IREF NCAS PBIAS VDD VSS cavot_bias
 
 * segment gate selectors
-XDRV TRIM0 TRIM1 TRIM2 TRIM3 VCONT G0 G1 G2 G3 F0 F1 F2 F3 VDD VSS cavot_trim_driver
+XDRV TRIM0 TRIM1 TRIM2 TRIM3 VCONT G0 G1 G2 G3 VDD VSS cavot_trim_driver
 
 * ring
-XRING OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N OUT4P OUT4N VCONT G0 G1 G2 G3 F0 F1 F2 F3 IREF NCAS EN VDD VSS cavot_ring
+XRING OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N OUT4P OUT4N VCONT G0 G1 G2 G3 IREF NCAS PBIAS EN VDD VSS cavot_ring
 
 * converters on stages 2 (I) and 4 (Q)
 XD2SI OUT2P OUT2N OUT_I EN IREF NCAS VDD VSS cavot_d2s
@@ -43,17 +43,14 @@ XTAPI OUT_I VSS VSS VDD VDD VCO_TAP sky130_fd_sc_hd__clkbuf_2
 XTAPQ OUT_Q VSS VSS VDD VDD QTAP sky130_fd_sc_hd__clkbuf_2
 
 * estimated wire loads
-* Segment gate and floor lines from the driver to the ring.
+* Segment gate lines from the driver to the ring.
 CWG0 G0 VSS 20f
 CWG1 G1 VSS 20f
 CWG2 G2 VSS 20f
 CWG3 G3 VSS 20f
-CWF0 F0 VSS 20f
-CWF1 F1 VSS 20f
-CWF2 F2 VSS 20f
-CWF3 F3 VSS 20f
 CWNB IREF VSS 15f
 CWNC NCAS VSS 15f
+CWPB PBIAS VSS 15f
 CWI OUT_I VSS 4f
 CWQ OUT_Q VSS 4f
 

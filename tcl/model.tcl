@@ -26,7 +26,7 @@ namespace eval model {
     variable start_time 25e-9
     # Fixed parameters of the law, as in model/cavot_vco.va: the base's units, the reference
     # VCONT and the overdrive's smoothing
-    variable base_units 16.0
+    variable base_units 4.0
     variable vcont_ref 0.6
     variable smoothing 0.04
     # A ring node whose differential swing stays under this share of VDD has stopped
@@ -345,12 +345,12 @@ proc model::Solve {matrix vector} {
 }
 
 # Frequency law, the same as model/cavot_vco.va
-# params: f_top u_half steepness f_clamp v_threshold exponent sharpness clamp_slope floor_units
+# params: f_top u_half steepness f_clamp v_threshold exponent sharpness clamp_slope
 proc model::frequency {params vcont code vdd} {
     variable base_units
     variable vcont_ref
-    lassign $params f_top u_half steepness f_clamp v_threshold exponent sharpness clamp_slope floor_units
-    set load [expr {($base_units + $code) * pow([Overdrive $vdd $vcont $v_threshold] / [Overdrive $vdd $vcont_ref $v_threshold], $exponent) + $code * $floor_units}]
+    lassign $params f_top u_half steepness f_clamp v_threshold exponent sharpness clamp_slope
+    set load [expr {($base_units + $code) * pow([Overdrive $vdd $vcont $v_threshold] / [Overdrive $vdd $vcont_ref $v_threshold], $exponent)}]
     set ring [expr {$f_top * pow($load, $steepness) / (pow($load, $steepness) + pow($u_half, $steepness))}]
     set floor [expr {$f_clamp * exp($clamp_slope * ($vcont - $vcont_ref))}]
     return [expr {pow(pow($ring, $sharpness) + pow($floor, $sharpness), 1.0 / $sharpness)}]
@@ -364,7 +364,7 @@ proc model::Overdrive {vdd vcont threshold} {
 }
 
 proc model::parameter_names {} {
-    return {f_top u_half steepness f_clamp v_threshold exponent sharpness clamp_slope floor_units}
+    return {f_top u_half steepness f_clamp v_threshold exponent sharpness clamp_slope}
 }
 
 # Parameters as they go on the model card
@@ -395,7 +395,7 @@ proc model::fit {points vdd} {
     foreach threshold {0.4 0.55 0.7} {
         foreach exponent {1.0 1.5 2.0} {
             set start [list [expr {log(2e9)}] [expr {log(30.0)}] 0.0 [expr {log(2e8)}] \
-                $threshold [expr {log($exponent)}] [expr {log(3.0)}] 0.0 0.0]
+                $threshold [expr {log($exponent)}] [expr {log(3.0)}] 0.0]
             # A start from which the law gives no frequency at some point is dropped
             if {[catch {least_squares [list [namespace current]::Residuals $points $vdd] $start} result]} {
                 continue
@@ -415,9 +415,9 @@ proc model::fit {points vdd} {
 
 # Law parameters from the fit's own
 proc model::Outer {inner} {
-    lassign $inner top half steep clamp threshold exponent sharp slope floor
+    lassign $inner top half steep clamp threshold exponent sharp slope
     return [list [expr {exp($top)}] [expr {exp($half)}] [expr {exp($steep)}] [expr {exp($clamp)}] \
-        $threshold [expr {exp($exponent)}] [expr {1.0 + exp($sharp)}] $slope [expr {exp($floor)}]]
+        $threshold [expr {exp($exponent)}] [expr {1.0 + exp($sharp)}] $slope]
 }
 
 proc model::Residuals {points vdd inner} {

@@ -47,31 +47,28 @@ module cavot_trim_tb;
     real  vco_table [16];
 
     // measured code tables, MHz at VCONT 0.6 V for codes 0000 to 1111
-    // f(OUT_I) of the whole circuit with the extracted ring of the floors switched with the
-    // segments (other blocks schematic), one 60 ns transient a code at 20 ps with device bypass
-    // (bench::code_job), run through signoff sim at each locked corner before commit. A 0.0
-    // marks a code whose OUT_I had no steady clock in that run: ss_cold codes 0000 to 0111 and
-    // ss_hot 0000, 0001 and 0011, where the loads and the few floors on cannot carry the tail and
-    // the ring latches, and ff_cold 1100 to 1111 and ff_hot 1001 to 1111, where the pair's gm no
-    // longer leads the loads. The behavioural VCO holds VCO_CLK low there. The search visits none
-    // of them.
+    // f(OUT_I) of the whole circuit with the extracted ring (other blocks schematic), one 60 ns
+    // transient a code at 20 ps with device bypass (bench::code_job), run through signoff sim
+    // at each locked corner on commit b2cf974. A 0.0 marks a code whose OUT_I had no steady
+    // clock in that run (ff_cold code 15, ff_hot codes 13 to 15, where OUT_I stayed low), so
+    // the behavioural VCO holds VCO_CLK low there. The search visits none of them.
     string corner_names [CORNERS] = '{"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"};
     real   measured_mhz [CORNERS][16] = '{
         // tt
-        '{219.89, 286.46, 350.31, 399.81, 441.57, 478.65, 512.30, 543.42,
-          572.79, 600.82, 627.67, 653.59, 678.78, 703.23, 727.32, 751.18},
+        '{346.33, 377.95, 411.14, 444.42, 476.99, 508.46, 538.66, 567.62,
+          595.58, 622.51, 648.46, 673.79, 698.31, 722.37, 745.74, 769.15},
         // ss_cold
-        '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
-          285.34, 333.32, 374.41, 410.60, 442.92, 471.86, 498.69, 523.50},
+        '{226.50, 232.85, 240.53, 249.84, 261.32, 275.56, 293.51, 314.25,
+          338.50, 363.12, 387.31, 410.72, 433.11, 454.50, 474.98, 494.20},
         // ss_hot
-        '{0.0, 0.0, 187.72, 0.0, 206.61, 225.14, 255.52, 291.42,
-          323.85, 351.99, 376.71, 399.16, 419.66, 438.76, 456.76, 473.87},
+        '{259.46, 269.02, 279.87, 292.02, 305.38, 319.89, 335.32, 351.50,
+          368.12, 384.96, 401.78, 418.44, 434.84, 450.93, 466.62, 481.91},
         // ff_cold
-        '{520.74, 584.88, 642.17, 694.67, 743.37, 789.81, 834.30, 877.40,
-          920.35, 961.94, 1003.64, 1046.46, 0.0, 0.0, 0.0, 0.0},
+        '{488.34, 550.34, 607.30, 659.81, 709.00, 755.57, 799.83, 842.73,
+          885.29, 926.12, 967.26, 1007.59, 1047.72, 1088.72, 1129.53, 0.0},
         // ff_hot
-        '{412.13, 459.79, 502.99, 543.31, 581.34, 618.05, 653.58, 689.07,
-          724.17, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0}};
+        '{442.04, 480.33, 517.92, 554.52, 590.23, 625.11, 659.15, 692.75,
+          725.99, 759.08, 792.09, 824.99, 858.32, 0.0, 0.0, 0.0}};
 
     // ring phase controls
     bit   vco_align         = 1'b0;

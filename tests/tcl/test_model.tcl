@@ -12,12 +12,12 @@ proc law_points {params vdd} {
 }
 
 # A corner like tt and one like ss at -40 C, with the clamp floor well inside the band
-set model_tt {4.29e9 188.0 0.667 2.99e8 0.555 1.066 4.99 -0.195 1.3}
-set model_ss {1.27e9 28.2 1.20 2.29e8 0.708 1.21 5.21 -0.180 1.8}
+set model_tt {4.29e9 188.0 0.667 2.99e8 0.555 1.066 4.99 -0.195}
+set model_ss {1.27e9 28.2 1.20 2.29e8 0.708 1.21 5.21 -0.180}
 
 test model_law_by_hand {
-    # code 5 at the reference voltage: 21 load units and five floors of 1.3, ring and clamp joined
-    set ring [expr {4.29e9 * pow(27.5, 0.667) / (pow(27.5, 0.667) + pow(188.0, 0.667))}]
+    # code 5 at the reference voltage: load of 9 units, ring and floor joined
+    set ring [expr {4.29e9 * pow(9.0, 0.667) / (pow(9.0, 0.667) + pow(188.0, 0.667))}]
     set floor 2.99e8
     set expected [expr {pow(pow($ring, 4.99) + pow($floor, 4.99), 1.0 / 4.99)}]
     expect_relative [model::frequency $::model_tt 0.6 5 1.8] $expected 1e-12 "f at code 5"

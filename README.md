@@ -113,7 +113,7 @@ Earlier runs took 21 min 37 s and 135 CPU-minutes (commit 3d7bfb8, before the mo
 The search and tuning benches simulate only the codes that the search can visit or land on, and the search deck runs with device bypass and the usual trtol of 7, which ngspice would otherwise cut to 1 for its XSPICE devices.
 signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: in the run of bc4c045 the search jobs took 10.7 to 13.4 minutes, the tuning jobs 8.4 to 11.8, the model jobs 4.5 to 5.0, the flow bench 3.4, the quadrature samples 0.5 to 1.0 minutes, and the planted faults then took 2.7 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`.
 A run on 2 cores was not made; at the CPU time above it would take about 90 minutes, an estimate.
-`make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes), and writes the table to its run folder.
+`make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes). Each code's rows appear as soon as its sweep is read, the table is kept in `build/signoff/sweep.sim.sweep/spec/sweep/CORNER/sweep_table.txt`, whose path is printed at the start and at the end, and the run ends with the number of codes swept (`codes_swept`).
 `make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).
 `make bias CORNER=tt` runs the bias loop deck (closed-loop response and step of the bias lines, `benches/bias_loop.sp`) at one corner, outside CI.
 `make datasheet-plots RUN=build/signoff/cavot RUN_NAME="..."` redraws the datasheet's plots and `doc/plots/model_figures.txt` from the folder of a `signoff run signoff/cavot.toml` (gnuplot needed).

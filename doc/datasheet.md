@@ -105,7 +105,9 @@ The ring alone, extracted, holds its stage-2 to stage-4 skew to 0.10 ps at tt, 0
 - **band_top** misses at tt (672.9 MHz), ff_cold (597.1) and ff_hot (559.3), and **band_bottom** at ff_hot (408.9 MHz).
   The conductance floor beside the loads, a fixed conductance about the size of the base, flattens the tuning curve at the fast corners, whose landing codes enable few segments, and the low-threshold swing clamp conducts in band there.
   The ring keeps only 0.72 to 0.84 of its load's own f(0.2 V)/f(0.6 V).
-  Both stand in `signoff/pending` with their attempts; the cell's floor, clamp and tail are to be redesigned.
+  Both stand in `signoff/pending` with their attempts.
+  A cell with a floor beside each segment, switched with it, and a standard-threshold clamp met band_bottom at every corner and band_top at ff_cold, but missed band_top at tt (689.8 MHz) and ss_hot (640.5 MHz), start-up at ss_hot (20.59 ns) and the KVCO ratio at ff_cold (3.06), so it was not kept (`doc/failures.md`).
+  At ff_hot band_top needs the ring to keep all of its load's ratio at steps of about 5 %, which a linear binary trim cannot give over the measured spread; that reckoning is in `signoff/pending`.
 - The stretch rows f_top_typical and the two quadrature sigma rows are missed. They gate nothing.
 - At ss, 1.98 V and -40 C, outside the locked corners, the KVCO ratio is 3.70 (see the README's crossing table); it stands in `signoff/pending`.
 - The model is compared at every code whose OUT_I has a clock at 0.6 V; ff_cold code 1111 and ff_hot codes 1101 to 1111 have none (see Model), and that stands in `signoff/pending`.

@@ -278,37 +278,51 @@ In the clean-clone CI run of commit dd8caba the flow bench stopped in the floorp
 `make test` starts signoff from a recipe of `make -j2`, and the -j2 in MAKEFLAGS reached the flow's own make through signoff and the bench, which then ran the stock flow's steps in parallel out of order.
 The bench now clears MAKEFLAGS and runs the flow with `make -j1`; with MAKEFLAGS set to -j2 it gave 0.109 ns of setup slack, 0.099 ns of hold slack and no violation (`signoff sim`).
 
-## Floors switched with the segments let the ring latch at VCONT 1.0 V
+## Floors switched with the segments, tried and not kept
 
-The fixed floor and the low-threshold clamp were taken out and a floor placed beside each segment, switched with it.
-"Block run" below means a transient of the ring with its bias and trim driver, the converters replaced by copies of their input stage, about 73 fF (later 100 fF) of estimated wiring on each node, and EN rising at VCONT 1.0 V before VCONT steps to 0.6 and 0.2 V, outside CI.
-With no clamp, tt codes 0000 to 0101, ff_cold 0000 and 0001 and every ss_cold code swung rail to rail in common mode with no differential clock at VCONT 1.0 V, because the loads near threshold and the few floors on could not carry half the tail.
+To keep the loads' tuning ratio at the fast corners, the fixed floor and the low-threshold clamp were replaced by a floor beside each segment, switched with it on new gate lines F0 to F3 (the trim driver's inverted bits), with loads at L 0.65 um and a 16-unit base, a 56 um input pair, a 5 um by 1.45 um node capacitor and a standard-threshold diode clamp of 8 um at L 0.15 um (commit 1dfcde4, drawn and extracted, DRC and LVS clean).
+"Block run" below means a transient of the ring with its bias and trim driver, the converters replaced by copies of their input stage and 73 fF (later 100 fF) of estimated wiring on each node, EN rising at VCONT 1.0 V before VCONT steps to 0.6 and 0.2 V, outside CI.
+The tuning bench of that commit on the extracted whole circuit (`signoff run signoff/cavot.toml`, stopped after the tuning jobs) gave:
+
+| corner | landing code | f(0.2 V), MHz | f(1.0 V), MHz | f(0.2 V)/f(0.6 V) | f(1.0 V)/f(0.6 V) | KVCO max/min | start-up |
+|---|---|---|---|---|---|---|---|
+| tt | 0110 | 689.8 | 264.6 | 1.346 | 0.516 | 1.94 | 10.17 ns |
+| ss_cold | 1110 (1111 not read) | 759.8 | 322.7 | 1.524 | 0.647 | 2.17 | not read |
+| ss_hot | 1111 | 640.5 | 313.9 | 1.352 | 0.663 | 1.14 | 20.59 ns |
+| ff_cold | 0000 | 724.9 | 190.6 | 1.393 | 0.366 | 3.06 | not read |
+| ff_hot | 0010 | 639.7 | 316.9 | 1.271 | 0.630 | 1.81 | 10.90 ns |
+
+So band_bottom was met at every corner and band_top at ff_cold, but band_top missed at tt and ss_hot, start-up at ss_hot (enable at VCONT 0.2 V, where every floor and load is on and the pair's gain is least) and the KVCO ratio at ff_cold, rows the drawn cell meets.
+The segment gate G0 also settled in 5.0 ns at ss_cold, at its limit, with the loads' longer gates.
+The drawn cell was kept. What the redesign met on the way is below.
+
+### Common-mode latch at VCONT 1.0 V
+
+With floors alone, tt codes 0000 to 0101, ff_cold 0000 and 0001 and every ss_cold code swung rail to rail in common mode with no differential clock from an enable step at VCONT 1.0 V (block runs), because the loads near threshold and the few floors on could not carry half the tail.
 A standard-threshold cross-coupled pair of 2 and 4 um changed nothing, and a saturated floor on PBIAS (2.8 um, L 2 um) cut f(0.2 V)/f(0.6 V) at tt code 0101 from 1.46 to 1.41 and cured nothing.
 An NMOS diode from VDD (4 um, L 0.15 um, floor removed) became a load of its own: tt code 0000 ran at 622 MHz at 1.0 V with OUT2P between 0.78 and 1.0 V and 192 uA in the clamp, and stopped at 0.6 V.
-The clamp is now a standard-threshold PMOS diode, 8 um at L 0.15 um, off in band; at L 0.35 and 0.25 um ff_cold code 0000 still latched at 1.0 V.
+A standard-threshold PMOS diode of 8 um at L 0.15 um held every landing code; at L 0.35 and 0.25 um ff_cold code 0000 still latched.
 
-## The floors cost the typical corner its tuning ratio
+### The floors cost the typical corner its tuning ratio
 
 In block runs at tt the loads alone (a 22-unit base, no floors) gave f(0.2 V)/f(0.6 V) of 1.63 near 390 MHz, and the ring with floors 1.40 at code 0101.
-At full gate drive a low-threshold floor spreads over the corners only about 1.5 times less than the loads at VCONT 0.6 V, so the floors that bring ss_hot to 460 MHz at code 1111 are also worth about 1.3 load units each at tt.
-Floor lengths of 0.65 to 1.05 um, load lengths of 0.5 to 0.8 um, a tail of 3.15 or 3.5 units and an input pair of 56 or 80 um moved that ratio at tt code 0101 only between 1.397 and 1.436 (block runs).
-The ring's frequency scale is set so that tt lands on code 0110 alone (512.3 MHz, extracted whole circuit), where the ratio of 1.39 still reaches 700 MHz; code 0101, at 478.7 MHz, would give about 670 MHz.
+At full gate drive a low-threshold floor spreads over the corners only about 1.5 times less than the loads at VCONT 0.6 V, so the floors that bring ss_hot to 460 MHz at code 1111 are also worth about 1.3 load units each at tt, and they are all on at ss_hot's landing code.
+Floor lengths of 0.65 to 1.05 um, load lengths of 0.5 to 0.8 um, a tail of 3.15 or 3.5 units and an input pair of 56 or 80 um moved the ratio at tt code 0101 only between 1.397 and 1.436 (block runs), and the whole circuit gave less than the block runs (1.346 at code 0110).
 
-## Tail of 3.5 units steepened the band's bottom at ff_cold
+### Tail of 3.5 units steepened the band's bottom at ff_cold
 
-With the tail at 3.5 units for the wider pair, ff_cold code 0000 gave a KVCO ratio of 3.37 (tuning bench, scratch configuration with the ring's schematic and 73 fF of estimated wiring a node).
-Near VCONT 0.85 V its loads dropped 0.53 V against 0.68 V of overdrive and ran short of current, so the curve fell steeply just above 350 MHz.
-Back at 3.15 units the same run gave 2.87.
+With the tail at 3.5 units, ff_cold code 0000 gave a KVCO ratio of 3.37 (tuning bench on a scratch configuration with the ring's schematic and 73 fF of estimated wiring a node); near VCONT 0.85 V its loads dropped 0.53 V against 0.68 V of overdrive and ran short of current.
+At 3.15 units the same run gave 2.87, and the drawn redesign 3.06.
 
-## Code 1000 did not start at ff_hot
+### Code 1000 did not start at ff_hot
 
-With the loads at L 0.5 um and a 5 um by 3.55 um node capacitor, ff_hot had no clock at codes 1000 to 1111 at VCONT 0.6 V from an enable step, so every code became a possible landing code (tuning bench, scratch configuration); in block runs ff_hot code 1000 ran when started at 1.0 V and stepped to 0.6 V, but not from an enable step at 0.6 V.
-The pair's gm was about 1.4 times the load there, where 1.41 is the least a four-stage ring needs.
-A 56 um pair (40 um stopped ff_cold code 1000 as well) and loads at L 0.65 um with a node capacitor of 1.45 um, about a quarter less capacitance and conductance for the same frequency, start it: ff_hot code 1000 runs at 724.2 MHz from an enable step (extracted whole circuit, one transient a code through `signoff sim`).
+With the loads at L 0.5 um and a 5 um by 3.55 um node capacitor, ff_hot had no clock at codes 1000 to 1111 at VCONT 0.6 V from an enable step, so every one of them became a possible landing code (tuning bench, scratch configuration); in block runs ff_hot code 1000 ran when started at 1.0 V and stepped to 0.6 V, but not from an enable step at 0.6 V.
+The pair's gm was about 1.4 times the load there, where a four-stage ring needs 1.41.
+A 56 um pair (at 40 um ff_cold code 1000 stopped too) with loads at L 0.65 um and a 1.45 um capacitor, about a quarter less capacitance and conductance for the same frequency, started it at 724.2 MHz (extracted whole circuit, one transient a code through `signoff sim`).
 Loads at 0.7 and 0.8 um with no capacitor went too far: ss_cold code 1000 latched at 0.6 V (block runs).
 
-## Floors appended to the load rows grew the drawn node capacitance
+### Drawn node capacitance
 
-The redrawn ring carries about 105 fF of extracted capacitance on each output against 78 fF before, most of it metal inside the larger pair and the longer load rows, about 12 fF from the floors.
-The node capacitor was re-sized from the extracted whole circuit: at 0.85 um ff_cold code 0000 ran at 567.8 MHz, over the 540 MHz the trim needs, and at 1.35 um tt code 0110 ran at 518.6 MHz, which the search can read as too fast and land on 0101; 1.45 um puts them at 520.7 and 512.3 MHz.
-The capacitors also had to move right of the ENB and NGATE lines, whose metal4 they met at 0.85 um (met4.2, four places).
+The redrawn ring carried about 105 fF of extracted capacitance on each output against 78 fF for the drawn cell, most of it metal inside the larger pair and the longer load rows, about 12 fF from the floors.
+The node capacitor was sized on the extracted whole circuit: at 0.85 um ff_cold code 0000 ran at 567.8 MHz, over the 540 MHz the trim needs; at 1.35 um tt code 0110 ran at 518.6 MHz, which the search can read as too fast and land on 0101 (484.7 MHz, about 670 MHz at 0.2 V); 1.45 um gave 520.7 and 512.3 MHz.
+At 0.85 um the capacitors met the metal4 of the ENB and NGATE lines (met4.2, four places) and had to move right of them.
