@@ -20,7 +20,7 @@ After that, VCONT belongs to the PLL loop.
 
 The datasheet (`doc/datasheet.md`) gives every row at every corner with its limit and its extracted, schematic and model figures, the main curves, and what is not met; the table below matches it.
 The ring is drawn (`layout/cavot_ring.tcl`). Each cell of the table gives the figure of the whole circuit with the extracted ring (capacitance only) and, in parentheses, the same with the ring's schematic; the other blocks are schematics with junction areas and estimated wire loads in both.
-The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 0629444 on 2026-12-26; the runs of commits 742d39f, 3d7bfb8 and dd8caba before it and of 34a8699 and bc4c045 after it gave the same figures to the printed digits.
+The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 0629444 on 2026-12-26; the runs of commits 742d39f, 3d7bfb8 and dd8caba before it and of 34a8699, bc4c045 and 956ed73 after it gave the same figures to the printed digits.
 The schematic figures come from `signoff sim signoff/cavot.toml search tuning quadrature --schematic` on commit 891554d, whose netlists differ from 742d39f only in the trim driver's pass PMOS (0.75 um there, 0.6 um now), which moves the segment gate settling and nothing else by more than the leakage of a few tenths of a microampere into VCONT.
 The benches changed between the two runs. In the extracted column the swing is read between the settled high and low levels and the largest step covers the neighbouring codes that the search visits, while the schematic column gives the swing from peak to peak and the largest step over all sixteen codes; the extracted run also used a 20 ps sweep, and device bypass in the search and code decks (`doc/failures.md`).
 
@@ -48,6 +48,19 @@ The benches changed between the two runs. In the extracted column the swing is r
 
 The schematic ring carries none of the extracted ring's wiring (about 79 fF a node), so it runs 30 to 60 % faster: its codes are too fast for the trim at the ff corners (code 0000 at 34 and 22 % above 500 MHz, VALID low), and the node capacitance was set on the extracted ring.
 The band top misses at tt, ff_cold and ff_hot, and the band bottom at ff_hot, stand in `signoff/pending` with their attempts; every other row is met at every corner on the extracted ring.
+The tuning bench also prints what the ring keeps of its loads' tuning at each landing code, and the current of the swing clamp at the worst in-band sweep point (run of 956ed73, extracted ring):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| landing code | 0101 | 1111 | 1111 | 0000 | 0001, 0010 |
+| f(0.2 V)/f(0.6 V) | 1.324 | 1.776 | 1.494 | 1.224 | 1.165, 1.175 |
+| the load device alone, I(0.2 V)/I(0.6 V) | 1.68 | 2.45 | 1.91 | 1.46 | 1.43 |
+| f(1.0 V)/f(0.6 V) | 0.616 | 0.434 | 0.535 | 0.697 | 0.807, 0.790 |
+| the load device alone, I(1.0 V)/I(0.6 V) | 0.39 | 0.09 | 0.30 | 0.47 | 0.55 |
+| clamp current in band, at most | 6.94 uA | 0.03 uA | 3.05 uA | 8.03 uA | 17.56, 14.25 uA |
+
+The device's ratios are the drain current of one low-threshold load (W 4.5 um, L 0.35 um) with 0.2 V across it, from the architecture (What sets the band).
+A cell with a floor beside each segment, switched with it, and a standard-threshold clamp was drawn and run (commit 1dfcde4): it kept more of the loads' ratio at the fast corners and met band_bottom everywhere, but lost band_top at ss_hot, start-up at ss_hot and the KVCO ratio at ff_cold, so the drawn cell stays (`doc/failures.md`, rows 23 to 29 of `doc/design_review.rst`).
 At ff_hot code 0010 runs at 517.9 MHz, within a count's width of the too-fast threshold, so the search can also land on 0001 (480.3 MHz); the trim error there is the worse of the two.
 The untrimmed spread at code 1000, ff_cold over ss_cold, is 885.3 / 338.5 MHz = 2.62, below the load device's own floor of 3.95.
 The quadrature error's sigma over the 30 seeds is 1.97 degrees from rising edges and 1.66 from falling edges, against the 1.25 of the stretch rows; the worst seed (3.92 degrees, sample 25) leaves 0.08 degrees of margin.
@@ -56,22 +69,21 @@ Between the corners, an estimate from the simulated codes and not a simulation: 
 
 ### Crossing runs
 
-Outside CI, the tuning bench (the shortest bench of the whole circuit) and the ring's own deck ran once at the crossings of process, supply, temperature and passives, on commit 891554d with the extracted ring: the first two by `signoff sim signoff/cavot.toml tuning --corner ss_cold --at vdd=1.98` and `--corner ff_hot --at vdd=1.62`, the others through scratch configurations outside `signoff/`.
-The trim error is the worst over the landing codes, read from the bench's code table at VCONT 0.6 V.
-The trim driver's pass PMOS was still 0.75 um long in these runs.
+Outside CI, the tuning bench (the shortest bench of the whole circuit) ran once at the crossings of process, supply, temperature and passives, on commit a7430c5 with the extracted ring: the first two by `signoff sim signoff/cavot.toml tuning --corner ss_cold --at vdd=1.98` and `--corner ff_hot --at vdd=1.62`, the others through a scratch configuration outside `signoff/` that adds the corners sf, fs, ss_cold with low passives and ff_cold with high passives.
+The trim error is the worst over the landing codes, read from the bench's code table at VCONT 0.6 V, and the ratios and the clamp current are the bench's own figures, the worst over the landing codes.
+The ring's own skew deck last ran at these crossings on commit 891554d, whose ring is the same.
 
-| case | landing codes | trim error | f(0.2 V), MHz | f(1.0 V), MHz | KVCO max/min | start-up | smallest swing | gate settling | ring skew (ring deck) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.98 V, -40 C | 0011, 0100 | 6.0 % | 626.7, missed | 261.8 | 3.70, missed | 4.9 ns | 103.6 % | 0.01 ns | 0.10 ps |
-| ff, 1.62 V, 85 C | 0110, 0111 | 5.9 % | 668.6, missed | 363.2, missed | 1.38 | 8.7 ns | 103.0 % | 2.01 ns | 0.06 ps |
-| sf, 1.8 V, 27 C | 1000, 1001 | 6.2 % | 708.8 | 249.4 | 2.44 | 5.8 ns | 103.2 % | 0.01 ns | 0.26 ps |
-| fs, 1.8 V, 27 C | 0011, 0100 | 5.6 % | 629.1, missed | 380.8, missed | 1.26 | 6.6 ns | 103.5 % | 0.01 ns | 0.03 ps |
-| ss, 1.62 V, -40 C, passives low | 1111 | 0.8 % | 883.0 | 215.1 | 1.59 | 8.9 ns | 105.1 % | 5.36 ns, missed | 0.84 ps |
-| ff, 1.98 V, -40 C, passives high | 0000 | 2.9 % | 593.9, missed | 338.7 | 2.05 | 4.9 ns | 102.6 % | 0.01 ns | 0.02 ps |
+| case | landing codes | trim error | f(0.2 V), MHz | f(1.0 V), MHz | f(0.2 V)/f(0.6 V) | f(1.0 V)/f(0.6 V) | clamp in band | KVCO max/min | start-up | smallest swing | gate settling | ring skew (ring deck) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 0011, 0100 | 6.15 % | 626.4, missed | 261.8 | 1.267 | 0.515 | 0.34 uA | 3.71, missed | 4.92 ns | 99.99 % | 0.01 ns | 0.10 ps |
+| ff, 1.62 V, 85 C | 0110, 0111 | 5.88 % | 668.2, missed | 363.2, missed | 1.319 | 0.701 | 21.2 uA | 1.38 | 8.65 ns | 99.98 % | 1.26 ns | 0.06 ps |
+| sf, 1.8 V, 27 C | 1000 | 0.99 % | 708.5 | 246.3 | 1.403 | 0.488 | 0.73 uA | 2.44 | 5.78 ns | 99.99 % | 0.01 ns | 0.26 ps |
+| fs, 1.8 V, 27 C | 0011, 0100 | 5.71 % | 628.8, missed | 380.7, missed | 1.264 | 0.737 | 15.3 uA | 1.26 | 6.56 ns | 99.99 % | 0.01 ns | 0.03 ps |
+| ss, 1.62 V, -40 C, passives low | 1111 | 0.67 % | 882.3 | 215.1 | 1.778 | 0.433 | 0.03 uA | 1.59 | 8.94 ns | 99.74 % | 4.51 ns | 0.84 ps |
+| ff, 1.98 V, -40 C, passives high | 0000 | 2.83 % | 593.7, missed | 338.7 | 1.223 | 0.698 | 8.5 uA | 2.05 | 4.86 ns | 99.99 % | 0.01 ns | 0.02 ps |
 
-The ring starts, runs and trims within 8 % in every case.
-The band misses are those of the locked corners (see `signoff/pending`).
-Two are new. KVCO max/min is 3.70 at ss, 1.98 V and -40 C, where the curve flattens above 600 MHz, and it stands in `signoff/pending`. Gate settling was 5.36 ns at ss with low passives before the pass PMOS was shortened to 0.6 um; the same gate transient rerun by hand on that case's netlists with the 0.6 um device gives 4.51 ns.
+Against the run of 891554d, whose trim driver had a 0.75 um pass PMOS, the band edges moved by at most 0.7 MHz, except at sf, which now lands on 1000 alone (f(1.0 V) 246.3 against 249.4 MHz), and the gate settling fell from 5.36 to 4.51 ns at ss with low passives and from 2.01 to 1.26 ns at ff, 1.62 V and 85 C.
+The swing is now read between the settled levels, not from peak to peak (`doc/failures.md`).
 
 ## Use
 
@@ -107,11 +119,12 @@ make test
 It runs the tests of the measurement and fit code and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/` (the configurations side by side, each log printed whole when all have ended), then prints `signoff/pending`.
 Inside signoff, the search logic's testbench runs as the bench `logic` (`benches/logic.tcl`, Icarus), the stock OpenROAD flow as the bench `flow` (`benches/flow.tcl`), and the model against the whole circuit as the bench `model` (`benches/model.tcl`).
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
-On this machine (8 cores) `.ci/run` took 24 min 47 s and 168 CPU-minutes (166.2 user and 2.1 system) in a clean clone of commit bc4c045 with nothing beside it and an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0.
+On this machine (8 cores) `.ci/run` took 27 min 3 s and 183.3 CPU-minutes (181.1 user and 2.3 system) in a clean clone of commit 956ed73 with nothing beside it and an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0. That is over the 180 CPU-minutes of CI; it stands in `signoff/pending` (ci_time).
+The clean clone of commit bc4c045, whose benches differ only in the tuning bench's clamp current and the sweep's printing, took 24 min 47 s and 168 CPU-minutes (166.2 user and 2.1 system).
 The same benches vary from run to run by about 6 %: commit 0629444 took 25 min 4 s and 174 CPU-minutes, and commit 34a8699, whose changes moved no figure, 26 min 49 s and 185.5 CPU-minutes, over the 180 of CI, before the quadrature probe lost its unused third level (`doc/failures.md`).
 Earlier runs took 21 min 37 s and 135 CPU-minutes (commit 3d7bfb8, before the model, the logic bench and the flow were in signoff), 31 min 37 s and 214 CPU-minutes (commit dd8caba, with a heavier model bench) and 33 min 52 s and 204 CPU-minutes (commit ae19d06, before the benches were cut).
 The search and tuning benches simulate only the codes that the search can visit or land on, and the search deck runs with device bypass and the usual trtol of 7, which ngspice would otherwise cut to 1 for its XSPICE devices.
-signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: in the run of bc4c045 the search jobs took 10.7 to 13.4 minutes, the tuning jobs 8.4 to 11.8, the model jobs 4.5 to 5.0, the flow bench 3.4, the quadrature samples 0.5 to 1.0 minutes, and the planted faults then took 2.7 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`.
+signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: in the run of bc4c045 the search jobs took 10.7 to 13.4 minutes, the tuning jobs 8.4 to 11.8, the model jobs 4.5 to 5.0, the flow bench 3.4, the quadrature samples 0.5 to 1.0 minutes, and the planted faults then took 2.7 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`. In the run of 956ed73 the search jobs took 11.8 to 15.7 minutes, the tuning jobs 8.7 to 11.7, the model jobs 5.6 to 6.7, the flow bench 4.2 and the planted faults 2.6.
 A run on 2 cores was not made; at the CPU time above it would take about 90 minutes, an estimate.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes). Each code's rows appear as soon as its sweep is read, the table is kept in `build/signoff/sweep.sim.sweep/spec/sweep/CORNER/sweep_table.txt`, whose path is printed at the start and at the end, and the run ends with the number of codes swept (`codes_swept`).
 `make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).

@@ -100,6 +100,20 @@ The band, KVCO and trim rows are judged at the worst code the search can land on
 The logic rows have no analog corner: the testbench runs in Icarus around a behavioural VCO whose code tables are the extracted whole circuit's at VCONT 0.6 V, and the flow times the routed logic at ss_100C_1v60 and ss_n40C_1v60 with VCO_CLK at 1.4 ns and at ff_n40C_1v95 with 0.65 ns, with 5 % derate.
 The ring alone, extracted, holds its stage-2 to stage-4 skew to 0.10 ps at tt, 0.84 ps at ss_cold, 0.20 ps at ss_hot, 0.02 ps at ff_cold and 0.05 ps at ff_hot against 3 ps, and passes DRC and LVS (`signoff run signoff/cavot_ring.toml` in the same run).
 
+### Tuning shape at the landing codes
+
+The tuning bench prints, at each code the search can land on, the share of the loads' own tuning that the ring keeps and the largest current of the swing clamp at a sweep point inside 350 to 700 MHz (extracted ring, clean-clone CI run of 956ed73, whose other figures equal those of 0629444).
+The device's ratios are the drain current of one low-threshold load (W 4.5 um, L 0.35 um) with 0.2 V across it.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| landing code | 0101 | 1111 | 1111 | 0000 | 0001, 0010 |
+| f(0.2 V)/f(0.6 V) | 1.324 | 1.776 | 1.494 | 1.224 | 1.165, 1.175 |
+| load device, I(0.2 V)/I(0.6 V) | 1.68 | 2.45 | 1.91 | 1.46 | 1.43 |
+| f(1.0 V)/f(0.6 V) | 0.616 | 0.434 | 0.535 | 0.697 | 0.807, 0.790 |
+| load device, I(1.0 V)/I(0.6 V) | 0.39 | 0.09 | 0.30 | 0.47 | 0.55 |
+| clamp current in band, at most (uA) | 6.94 | 0.03 | 3.05 | 8.03 | 17.56, 14.25 |
+
 ### Rows not met
 
 - **band_top** misses at tt (672.9 MHz), ff_cold (597.1) and ff_hot (559.3), and **band_bottom** at ff_hot (408.9 MHz).
