@@ -70,16 +70,15 @@ proc sweep::follow {name table} {
     variable path
     variable written
     variable halves
-    if {![regexp {^sweep([0-9]+)([ab])$} $name -> code part]} {
+    if {![regexp {^sweep[0-9]+[ab]$} $name]} {
         error "job $name is no sweep half"
     }
-    set code [scan $code %d]
-    dict set halves $code $part $table
-    if {[dict size [dict get $halves $code]] < 2} {
+    set pair [bench::sweep_pair halves $name $table]
+    if {$pair eq {}} {
         return {}
     }
-    set result [bench::sweep_result $code [list [dict get $halves $code a] [dict get $halves $code b]]]
-    dict unset halves $code
+    lassign $pair code tables
+    set result [bench::sweep_result $code $tables]
 
     set rows [rows $code [dict get $result points]]
     set handle [open $path a]

@@ -97,29 +97,19 @@ proc clamp_current {drop} {
 }
 
 # Mean clamp current at each sweep point, from OUT2P over the second half of the point
-proc clamp_points {code tables} {
+proc clamp_points {tables} {
     global vdd
+    set nodes [lmap data $tables {list [measure::column $data time] [measure::column $data v(xdut.out2p)]}]
     set result {}
-    foreach half [bench::sweep_halves] data $tables {
-        lassign $half levels holds lead
-        set time [measure::column $data time]
-        set node [measure::column $data v(xdut.out2p)]
-        set to 0.0
-        set first 1
-        foreach vcont $levels hold $holds {
-            set from $to
-            set to [expr {$from + $hold}]
-            if {$lead && $first} {
-                set first 0
-                continue
-            }
-            lassign [bench::Slice $time $node [expr {$from + $hold / 2.0}] $to] part values
-            set sum 0.0
-            foreach value $values {
-                set sum [expr {$sum + [clamp_current [expr {$vdd - $value}]]}]
-            }
-            lappend result $vcont [expr {abs($sum / max(1, [llength $values]))}]
+    foreach window [bench::sweep_windows] {
+        lassign $window index vcont from to
+        lassign [lindex $nodes $index] time node
+        lassign [bench::Slice $time $node [expr {($from + $to) / 2.0}] $to] part values
+        set sum 0.0
+        foreach value $values {
+            set sum [expr {$sum + [clamp_current [expr {$vdd - $value}]]}]
         }
+        lappend result $vcont [expr {abs($sum / max(1, [llength $values]))}]
     }
     return $result
 }
@@ -147,17 +137,13 @@ proc edge_vcont {sweep target} {
 # The enable steps run as soon as their VCONT is known, beside the other codes' sweeps.
 proc swept {name table} {
     global halves worst all_measured starts vdd
-    if {![regexp {^sweep([0-9]+)([ab])$} $name -> code part]} {
+    set pair [bench::sweep_pair halves $name $table]
+    if {$pair eq {}} {
         return {}
     }
-    dict set halves $code $part $table
-    if {[dict size [dict get $halves $code]] < 2} {
-        return {}
-    }
-    set tables [list [dict get $halves $code a] [dict get $halves $code b]]
+    lassign $pair code tables
     set result [bench::sweep_result $code $tables]
-    set clamp [clamp_points $code $tables]
-    dict unset halves $code
+    set clamp [clamp_points $tables]
     set sweep {}
     foreach {vcont f swing} [dict get $result points] {
         dict set worst swing [expr {min([dict get $worst swing], $swing)}]
@@ -220,7 +206,8 @@ set starts {}
 set clamp_data [bench::run clamp [lindex [clamp_job] 1] clamp.txt]
 set clamp_drops [measure::column $clamp_data drop]
 set clamp_currents [lmap current [measure::column $clamp_data current] {expr {abs($current)}}]
-set sweep_jobs [concat {*}[lmap code $sweeps {bench::sweep_jobs $code}]]
+# OUT2P is saved for the clamp current
+set sweep_jobs [concat {*}[lmap code $sweeps {bench::sweep_jobs $code XDUT.OUT2P}]]
 set tables [lrange [bench::run_many $sweep_jobs 2 swept] [llength $sweep_jobs] end]
 foreach start $starts data $tables {
     lassign $start code target vcont

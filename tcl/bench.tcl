@@ -413,8 +413,10 @@ proc bench::sweep_halves {} {
 }
 
 # One code's sweep as two jobs {name text data}, for bench::run_many
-proc bench::sweep_jobs {code} {
+# nodes names further nodes of the whole circuit to save beside OUT_I and OUT_Q.
+proc bench::sweep_jobs {code {nodes {}}} {
     set vdd [vdd]
+    set vectors [concat v(OUT_I) v(OUT_Q) [lmap node $nodes {string cat v( $node )}]]
     set jobs {}
     foreach half [sweep_halves] part {a b} {
         lassign $half levels holds
@@ -422,13 +424,47 @@ proc bench::sweep_jobs {code} {
         set body [fixture [steps $levels $holds] "PWL(0 0 1n 0 1.1n $vdd)" [trim_sources $code]]
         # A 20 ps step moved the band edges and KVCO by at most 0.1 % against 10 ps (tt and
         # ss_cold, extracted ring), now that the swing is read from settled levels, not peaks.
-        # OUT2P is kept for the current of the cell's swing clamp, read by the tuning bench
-        set control "save v(OUT_I) v(OUT_Q) v(XDUT.OUT2P)
+        set control "save [join $vectors { }]
 tran 20p [format %.6gn [expr {$stop * 1e9}]]
-wrdata sweep$code$part.txt v(OUT_I) v(OUT_Q) v(XDUT.OUT2P)"
+wrdata sweep$code$part.txt [join $vectors { }]"
         lappend jobs [list sweep$code$part [deck "Cavot VCONT sweep, code $code, [lindex $levels 0] to [lindex $levels end] V" $body $control] sweep$code$part.txt]
     }
     return $jobs
+}
+
+# Reported points of the sweep, {half vcont from to} each, the upper half's lead left out
+proc bench::sweep_windows {} {
+    set windows {}
+    foreach half [sweep_halves] index {0 1} {
+        lassign $half levels holds lead
+        set to 0.0
+        foreach vcont $levels hold $holds {
+            set from $to
+            set to [expr {$from + $hold}]
+            if {$lead && $from == 0.0} {
+                continue
+            }
+            lappend windows [list $index $vcont $from $to]
+        }
+    }
+    return $windows
+}
+
+# Keep one finished sweep half in the dict named by pending
+# Returns the code and both tables once its twin is in, else an empty list.
+proc bench::sweep_pair {pending name table} {
+    upvar 1 $pending halves
+    if {![regexp {^sweep([0-9]+)([ab])$} $name -> code part]} {
+        return {}
+    }
+    set code [scan $code %d]
+    dict set halves $code $part $table
+    if {[dict size [dict get $halves $code]] < 2} {
+        return {}
+    }
+    set tables [list [dict get $halves $code a] [dict get $halves $code b]]
+    dict unset halves $code
+    return [list $code $tables]
 }
 
 # Read one code's sweep from the two tables its jobs wrote
@@ -436,34 +472,26 @@ wrdata sweep$code$part.txt v(OUT_I) v(OUT_Q) v(XDUT.OUT2P)"
 proc bench::sweep_result {code tables} {
     set vdd [vdd]
     set result {}
-    foreach half [sweep_halves] data $tables {
-        lassign $half levels holds lead
-        set time [measure::column $data time]
-        set out_i [measure::column $data v(out_i)]
-        set out_q [measure::column $data v(out_q)]
-        set to 0.0
-        set first 1
-        foreach vcont $levels hold $holds {
-            set from $to
-            set to [expr {$from + $hold}]
-            if {$lead && $first} {
-                set first 0
-                continue
-            }
-
-            lassign [Slice $time $out_i $from $to] t_i w_i
-            if {[catch {dict get [measure::frequency_window $time $out_i $vdd $from $to] frequency} f]} {
-                # A stopped clock keeps only what is left of its swing
-                say "code $code, VCONT $vcont: no settled clock ($f)"
-                set f ""
-                set swing [expr {([tcl::mathfunc::max {*}$w_i] - [tcl::mathfunc::min {*}$w_i]) / $vdd * 100.0}]
-            } else {
-                lassign [Slice $time $out_q $from $to] t_q w_q
-                set swing [measure::min_swing_pct $t_i $w_i $w_q $vdd]
-                say "code $code, VCONT $vcont: [format %.2f [expr {$f / 1e6}]] MHz, swing [format %.1f $swing] %"
-            }
-            lappend result $vcont $f $swing
+    set columns {}
+    foreach data $tables {
+        lappend columns [list [measure::column $data time] [measure::column $data v(out_i)] \
+            [measure::column $data v(out_q)]]
+    }
+    foreach window [sweep_windows] {
+        lassign $window index vcont from to
+        lassign [lindex $columns $index] time out_i out_q
+        lassign [Slice $time $out_i $from $to] t_i w_i
+        if {[catch {dict get [measure::frequency_window $time $out_i $vdd $from $to] frequency} f]} {
+            # A stopped clock keeps only what is left of its swing
+            say "code $code, VCONT $vcont: no settled clock ($f)"
+            set f ""
+            set swing [expr {([tcl::mathfunc::max {*}$w_i] - [tcl::mathfunc::min {*}$w_i]) / $vdd * 100.0}]
+        } else {
+            lassign [Slice $time $out_q $from $to] t_q w_q
+            set swing [measure::min_swing_pct $t_i $w_i $w_q $vdd]
+            say "code $code, VCONT $vcont: [format %.2f [expr {$f / 1e6}]] MHz, swing [format %.1f $swing] %"
         }
+        lappend result $vcont $f $swing
     }
     return [dict create points $result]
 }
