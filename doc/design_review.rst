@@ -146,7 +146,7 @@ Review of the first cut
    * - 21
      - Two long jobs set CI's wall time.
      - medium
-     - The search and tuning benches simulate only the codes the search can visit or land on, each queued once the codes before it are read; the sweep runs at 20 ps with the swing read from settled levels; the search deck runs with device bypass and a trtol of 7, which ngspice otherwise cuts to 1 for XSPICE devices; every deck uses KLU, and each setting was chosen by measurement (doc/failures.md). With the model, the logic bench and the flow in signoff, the clean-clone run of commit bc4c045 took 24 min 47 s and 168 CPU-minutes (174 and 185.5 in two runs before it, 33 min 52 s and 204 for ae19d06 without them). Its search and tuning jobs still took 8.4 to 13.4 minutes, because signoff runs one job a core and each bench runs up to three ngspice processes; that stands in signoff/pending. The clean-clone run of 956ed73, with the tuning bench's clamp current added, took 27 min 3 s and 183.3 CPU-minutes, over the 180 of CI, which stands there too.
+     - The search and tuning benches simulate only the codes the search can visit or land on, each queued once the codes before it are read; the sweep runs at 20 ps with the swing read from settled levels; the search deck runs with device bypass and a trtol of 7, which ngspice otherwise cuts to 1 for XSPICE devices; every deck uses KLU, and each setting was chosen by measurement (doc/failures.md). With the model, the logic bench and the flow in signoff, the clean-clone run of commit bc4c045 took 24 min 47 s and 168 CPU-minutes (174 and 185.5 in two runs before it, 33 min 52 s and 204 for ae19d06 without them). Its search and tuning jobs still took 8.4 to 13.4 minutes, because signoff runs one job a core and each bench runs up to three ngspice processes; that stands in signoff/pending. With the tuning bench's clamp current added, the clean-clone runs of 956ed73 and 58ccc29 took 27 min 3 s and 183.3 CPU-minutes (over the 180 of CI) and 24 min 50 s and 168.6 CPU-minutes, so the run-to-run spread, up to 9 %, stands there too.
      - ``.ci/run`` prints its wall time, and the README records it.
    * - 22
      - Block testbenches ran without the kit's compatibility mode, and benches typed the kit's path.

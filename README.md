@@ -20,7 +20,7 @@ After that, VCONT belongs to the PLL loop.
 
 The datasheet (`doc/datasheet.md`) gives every row at every corner with its limit and its extracted, schematic and model figures, the main curves, and what is not met; the table below matches it.
 The ring is drawn (`layout/cavot_ring.tcl`). Each cell of the table gives the figure of the whole circuit with the extracted ring (capacitance only) and, in parentheses, the same with the ring's schematic; the other blocks are schematics with junction areas and estimated wire loads in both.
-The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 0629444 on 2026-12-26; the runs of commits 742d39f, 3d7bfb8 and dd8caba before it and of 34a8699, bc4c045 and 956ed73 after it gave the same figures to the printed digits.
+The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 0629444 on 2026-12-26; the runs of commits 742d39f, 3d7bfb8 and dd8caba before it and of 34a8699, bc4c045, 956ed73 and 58ccc29 after it gave the same figures to the printed digits.
 The schematic figures come from `signoff sim signoff/cavot.toml search tuning quadrature --schematic` on commit 891554d, whose netlists differ from 742d39f only in the trim driver's pass PMOS (0.75 um there, 0.6 um now), which moves the segment gate settling and nothing else by more than the leakage of a few tenths of a microampere into VCONT.
 The benches changed between the two runs. In the extracted column the swing is read between the settled high and low levels and the largest step covers the neighbouring codes that the search visits, while the schematic column gives the swing from peak to peak and the largest step over all sixteen codes; the extracted run also used a 20 ps sweep, and device bypass in the search and code decks (`doc/failures.md`).
 
@@ -119,12 +119,12 @@ make test
 It runs the tests of the measurement and fit code and the d_cosim smoke deck, then the block testbenches alongside `signoff run` on every configuration in `signoff/` (the configurations side by side, each log printed whole when all have ended), then prints `signoff/pending`.
 Inside signoff, the search logic's testbench runs as the bench `logic` (`benches/logic.tcl`, Icarus), the stock OpenROAD flow as the bench `flow` (`benches/flow.tcl`), and the model against the whole circuit as the bench `model` (`benches/model.tcl`).
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
-On this machine (8 cores) `.ci/run` took 27 min 3 s and 183.3 CPU-minutes (181.1 user and 2.3 system) in a clean clone of commit 956ed73 with nothing beside it and an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0. That is over the 180 CPU-minutes of CI; it stands in `signoff/pending` (ci_time).
-The clean clone of commit bc4c045, whose benches differ only in the tuning bench's clamp current and the sweep's printing, took 24 min 47 s and 168 CPU-minutes (166.2 user and 2.1 system).
+On this machine (8 cores) `.ci/run` took 24 min 50 s and 168.6 CPU-minutes (166.6 user and 2.1 system) in a clean clone of commit 58ccc29 with nothing beside it and an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0.
+The clean clone of commit 956ed73, with the same benches and figures, took 27 min 3 s and 183.3 CPU-minutes, over the 180 of CI, and that of bc4c045 24 min 47 s and 168 CPU-minutes.
 The same benches vary from run to run by about 6 %: commit 0629444 took 25 min 4 s and 174 CPU-minutes, and commit 34a8699, whose changes moved no figure, 26 min 49 s and 185.5 CPU-minutes, over the 180 of CI, before the quadrature probe lost its unused third level (`doc/failures.md`).
 Earlier runs took 21 min 37 s and 135 CPU-minutes (commit 3d7bfb8, before the model, the logic bench and the flow were in signoff), 31 min 37 s and 214 CPU-minutes (commit dd8caba, with a heavier model bench) and 33 min 52 s and 204 CPU-minutes (commit ae19d06, before the benches were cut).
 The search and tuning benches simulate only the codes that the search can visit or land on, and the search deck runs with device bypass and the usual trtol of 7, which ngspice would otherwise cut to 1 for its XSPICE devices.
-signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: in the run of bc4c045 the search jobs took 10.7 to 13.4 minutes, the tuning jobs 8.4 to 11.8, the model jobs 4.5 to 5.0, the flow bench 3.4, the quadrature samples 0.5 to 1.0 minutes, and the planted faults then took 2.7 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`. In the run of 956ed73 the search jobs took 11.8 to 15.7 minutes, the tuning jobs 8.7 to 11.7, the model jobs 5.6 to 6.7, the flow bench 4.2 and the planted faults 2.6.
+signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: in the run of bc4c045 the search jobs took 10.7 to 13.4 minutes, the tuning jobs 8.4 to 11.8, the model jobs 4.5 to 5.0, the flow bench 3.4, the quadrature samples 0.5 to 1.0 minutes, and the planted faults then took 2.7 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`. In the run of 58ccc29 the search jobs took 10.5 to 13.4 minutes, the tuning jobs 9.1 to 11.8, the model jobs 4.6 to 5.4, the flow bench 3.6 and the planted faults 2.2.
 A run on 2 cores was not made; at the CPU time above it would take about 90 minutes, an estimate.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes). Each code's rows appear as soon as its sweep is read, the table is kept in `build/signoff/sweep.sim.sweep/spec/sweep/CORNER/sweep_table.txt`, whose path is printed at the start and at the end, and the run ends with the number of codes swept (`codes_swept`).
 `make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).

@@ -264,7 +264,7 @@ In the clean-clone CI run of commit 0629444 the model jobs took 4.9 to 5.6 minut
 A second clean-clone run, of commit 34a8699, whose changes moved no figure, took 26 min 49 s and 185.5 CPU-minutes, over the 180 of CI: every job ran 5 to 10 % longer.
 The quadrature probe then lost its third level (0.75 V): at all 30 seeds 500 MHz lay between the first two, which alone set the aim, so the phase runs did not change (the nominal tt sample gave the same 0.0013 and -0.1447 degrees with two levels and with three), and each sample saved a third of its probe.
 The run of commit bc4c045 took 24 min 47 s and 168 CPU-minutes with every figure as before.
-The run of commit 956ed73, whose tuning bench also saves OUT2P and reads the clamp current through a DC table of the clamp device, took 27 min 3 s and 183.3 CPU-minutes with every figure as before, over the 180 of CI (signoff/pending, ci_time).
+The run of commit 956ed73, whose tuning bench also saves OUT2P and reads the clamp current through a DC table of the clamp device, took 27 min 3 s and 183.3 CPU-minutes with every figure as before, over the 180 of CI, and the run of 58ccc29, whose benches differ only in how the sweep halves are paired and walked, 24 min 50 s and 168.6 CPU-minutes with the same figures (signoff/pending, ci_time).
 
 ## Search logic missed setup in the flow
 
