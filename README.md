@@ -121,7 +121,7 @@ Inside signoff, the search logic's testbench runs as the bench `logic` (`benches
 Each deck outside signoff runs in its own folder under `build/`, with the kit's spinit as `.spiceinit` and the kit taken from `$PDK_ROOT`.
 On this machine (8 cores) `.ci/run` took 24 min 50 s and 168.6 CPU-minutes (166.6 user and 2.1 system) in a clean clone of commit 58ccc29 with nothing beside it and an empty HOME, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0.
 The clean clone of commit 956ed73, with the same benches and figures, took 27 min 3 s and 183.3 CPU-minutes, over the 180 of CI, and that of bc4c045 24 min 47 s and 168 CPU-minutes.
-The same benches vary from run to run by about 6 %: commit 0629444 took 25 min 4 s and 174 CPU-minutes, and commit 34a8699, whose changes moved no figure, 26 min 49 s and 185.5 CPU-minutes, over the 180 of CI, before the quadrature probe lost its unused third level (`doc/failures.md`).
+The same benches vary from run to run by up to 9 %: commit 0629444 took 25 min 4 s and 174 CPU-minutes, and commit 34a8699, whose changes moved no figure, 26 min 49 s and 185.5 CPU-minutes, over the 180 of CI, before the quadrature probe lost its unused third level (`doc/failures.md`).
 Earlier runs took 21 min 37 s and 135 CPU-minutes (commit 3d7bfb8, before the model, the logic bench and the flow were in signoff), 31 min 37 s and 214 CPU-minutes (commit dd8caba, with a heavier model bench) and 33 min 52 s and 204 CPU-minutes (commit ae19d06, before the benches were cut).
 The search and tuning benches simulate only the codes that the search can visit or land on, and the search deck runs with device bypass and the usual trtol of 7, which ngspice would otherwise cut to 1 for its XSPICE devices.
 signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: in the run of bc4c045 the search jobs took 10.7 to 13.4 minutes, the tuning jobs 8.4 to 11.8, the model jobs 4.5 to 5.0, the flow bench 3.4, the quadrature samples 0.5 to 1.0 minutes, and the planted faults then took 2.7 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`. In the run of 58ccc29 the search jobs took 10.5 to 13.4 minutes, the tuning jobs 9.1 to 11.8, the model jobs 4.6 to 5.4, the flow bench 3.6 and the planted faults 2.2.
