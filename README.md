@@ -69,13 +69,15 @@ Between the corners, an estimate from the simulated codes and not a simulation: 
 
 ### Crossing runs
 
-Outside CI, the tuning bench (the shortest bench of the whole circuit) ran once at the crossings of process, supply, temperature and passives, on commit a7430c5 with the extracted ring: the first two by `signoff sim signoff/cavot.toml tuning --corner ss_cold --at vdd=1.98` and `--corner ff_hot --at vdd=1.62`, the others through a scratch configuration outside `signoff/` that adds the corners sf, fs, ss_cold with low passives and ff_cold with high passives.
+Outside CI, the tuning bench (the shortest bench of the whole circuit) ran once at the crossings of process, supply, temperature and passives in the table below, on commit a7430c5 with the extracted ring: the first two by `signoff sim signoff/cavot.toml tuning --corner ss_cold --at vdd=1.98` and `--corner ff_hot --at vdd=1.62`, the others through a scratch configuration outside `signoff/` that adds the corners sf, fs, ss_cold with low passives and ff_cold with high passives.
+The crossing at ss, 1.98 V and 85 C, with high passives, was run too, once, on commit 0a7aa75 with the same drawn ring, by `signoff sim signoff/cavot.toml tuning --corner ss_hot --at vdd=1.98`.
 The trim error is the worst over the landing codes, read from the bench's code table at VCONT 0.6 V, and the ratios and the clamp current are the bench's own figures, the worst over the landing codes.
-The ring's own skew deck last ran at these crossings on commit 891554d, whose ring is the same.
+The ring's own skew deck last ran at these crossings on commit 891554d, whose ring is the same; it was not run at ss, 1.98 V and 85 C.
 
 | case | landing codes | trim error | f(0.2 V), MHz | f(1.0 V), MHz | f(0.2 V)/f(0.6 V) | f(1.0 V)/f(0.6 V) | clamp in band | KVCO max/min | start-up | smallest swing | gate settling | ring skew (ring deck) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ss, 1.98 V, -40 C | 0011, 0100 | 6.15 % | 626.4, missed | 261.8 | 1.267 | 0.515 | 0.34 uA | 3.71, missed | 4.92 ns | 99.99 % | 0.01 ns | 0.10 ps |
+| ss, 1.98 V, 85 C | 0110, 0111 | 5.41 % | 614.5, missed | 351.4, missed | 1.227 | 0.673 | 5.19 uA | 2.05 | 7.78 ns | 99.99 % | 0.01 ns | not run |
 | ff, 1.62 V, 85 C | 0110, 0111 | 5.88 % | 668.2, missed | 363.2, missed | 1.319 | 0.701 | 21.2 uA | 1.38 | 8.65 ns | 99.98 % | 1.26 ns | 0.06 ps |
 | sf, 1.8 V, 27 C | 1000 | 0.99 % | 708.5 | 246.3 | 1.403 | 0.488 | 0.73 uA | 2.44 | 5.78 ns | 99.99 % | 0.01 ns | 0.26 ps |
 | fs, 1.8 V, 27 C | 0011, 0100 | 5.71 % | 628.8, missed | 380.7, missed | 1.264 | 0.737 | 15.3 uA | 1.26 | 6.56 ns | 99.99 % | 0.01 ns | 0.03 ps |

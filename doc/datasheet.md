@@ -22,7 +22,7 @@ After that, VCONT belongs to the PLL loop.
 |---|---|---|
 | CLK_REF | input | 31.25 MHz reference; eight periods make the 256 ns window |
 | RST_N | input | asynchronous reset, active low, released synchronously |
-| START | input | a rising edge starts a search; one while a search runs is ignored |
+| START | input | sampled on rising edges of CLK_REF from the third after RST_N rises; a search starts when START is seen low at one edge and high at a later one, so hold it low and then high for at least one CLK_REF period (32 ns) each. A START already high when reset is released starts nothing, and one seen rising while a search runs is ignored |
 | VCO_CLK | input | VCO_TAP |
 | TRIM[3:0] | output | the code |
 | DONE, VALID | output | DONE rises when the search ends; VALID rises with it only if the check count at the final code lies within 29 to 35 |
@@ -122,6 +122,7 @@ The device's ratios are the drain current of one low-threshold load (W 4.5 um, L
   Both stand in `signoff/pending` with their attempts.
   A cell with a floor beside each segment, switched with it, and a standard-threshold clamp met band_bottom at every corner and band_top at ff_cold, but missed band_top at tt (689.8 MHz) and ss_hot (640.5 MHz), start-up at ss_hot (20.59 ns) and the KVCO ratio at ff_cold (3.06), so it was not kept (`doc/failures.md`).
   At ff_hot band_top needs the ring to keep all of its load's ratio at steps of about 5 %, which a linear binary trim cannot give over the measured spread; that reckoning is in `signoff/pending`.
+  At ss, 1.98 V and 85 C, outside the locked corners, both band edges also miss (see the README's crossing table).
 - The stretch rows f_top_typical and the two quadrature sigma rows are missed. They gate nothing.
 - At ss, 1.98 V and -40 C, outside the locked corners, the KVCO ratio is 3.70 (see the README's crossing table); it stands in `signoff/pending`.
 - The model is compared at every code whose OUT_I has a clock at 0.6 V; ff_cold code 1111 and ff_hot codes 1101 to 1111 have none (see Model), and that stands in `signoff/pending`.
