@@ -20,7 +20,7 @@ After that, VCONT belongs to the PLL loop.
 
 The datasheet (`doc/datasheet.md`) gives every row at every corner with its limit and its extracted, schematic and model figures, the main curves, and what is not met; the table below matches it.
 The ring is drawn (`layout/cavot_ring.tcl`). Each cell of the table gives the figure of the whole circuit with the extracted ring (capacitance only) and, in parentheses, the same with the ring's schematic; the other blocks are schematics with junction areas and estimated wire loads in both.
-The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 0629444 on 2026-12-26; the runs of commits 742d39f, 3d7bfb8 and dd8caba before it and of 34a8699, bc4c045, 956ed73 and 58ccc29 after it gave the same figures to the printed digits.
+The extracted figures come from the `signoff run signoff/cavot.toml` inside the clean-clone CI run of commit 0629444 on 2026-12-26; the runs of commits 742d39f, 3d7bfb8 and dd8caba before it and of 34a8699, bc4c045, 956ed73, 58ccc29 and cd565fa (on 2 cores) after it gave the same figures to the printed digits.
 The schematic figures come from `signoff sim signoff/cavot.toml search tuning quadrature --schematic` on commit 891554d, whose netlists differ from 742d39f only in the trim driver's pass PMOS (0.75 um there, 0.6 um now), which moves the segment gate settling and nothing else by more than the leakage of a few tenths of a microampere into VCONT.
 The benches changed between the two runs. In the extracted column the swing is read between the settled high and low levels and the largest step covers the neighbouring codes that the search visits, while the schematic column gives the swing from peak to peak and the largest step over all sixteen codes; the extracted run also used a 20 ps sweep, and device bypass in the search and code decks (`doc/failures.md`).
 
@@ -127,7 +127,9 @@ The same benches vary from run to run by up to 9 %: commit 0629444 took 25 min 4
 Earlier runs took 21 min 37 s and 135 CPU-minutes (commit 3d7bfb8, before the model, the logic bench and the flow were in signoff), 31 min 37 s and 214 CPU-minutes (commit dd8caba, with a heavier model bench) and 33 min 52 s and 204 CPU-minutes (commit ae19d06, before the benches were cut).
 The search and tuning benches simulate only the codes that the search can visit or land on, and the search deck runs with device bypass and the usual trtol of 7, which ngspice would otherwise cut to 1 for its XSPICE devices.
 signoff runs one job a core while each bench runs up to three ngspice processes, so the jobs took longer than alone: in the run of bc4c045 the search jobs took 10.7 to 13.4 minutes, the tuning jobs 8.4 to 11.8, the model jobs 4.5 to 5.0, the flow bench 3.4, the quadrature samples 0.5 to 1.0 minutes, and the planted faults then took 2.7 minutes. A job under 10 minutes is therefore not met, and stands in `signoff/pending`. In the run of 58ccc29 the search jobs took 10.5 to 13.4 minutes, the tuning jobs 9.1 to 11.8, the model jobs 4.6 to 5.4, the flow bench 3.6 and the planted faults 2.2.
-A run on 2 cores was not made; at the CPU time above it would take about 90 minutes, an estimate.
+A clean clone of commit cd565fa, held to 2 cores by `taskset -c 0,1` with an empty HOME on the same 8-core machine, took 176 min 50 s and 352.0 CPU-minutes (348.6 user and 3.4 system), with the figures of the table above, and ended SIGNOFF OPEN for cavot and SIGNOFF PASS for cavot_ring, with exit 0.
+That is over the 100 minutes a 2-core run must hold and over the 120 at which CI stops a run, so CI on a 2-core machine is not met, and it stands in `signoff/pending` (ci_time).
+Its CPU time is 2.1 times that of the 8-core run of 58ccc29; why was not analysed. Its jobs took: search 15.3 to 23.6 minutes, tuning 21.5 to 27.4, model 9.0 to 19.0, the 30 quadrature samples 22.7 in all, the flow bench 2.4 and the planted faults 13.8.
 `make sweep CORNER=tt` prints frequency and KVCO against VCONT for every code at one corner, running the codes' transients side by side (`JOBS`, one a core by default; `CODES` limits the codes). Each code's rows appear as soon as its sweep is read, the table is kept in `build/signoff/sweep.sim.sweep/spec/sweep/CORNER/sweep_table.txt`, whose path is printed at the start and at the end, and the run ends with the number of codes swept (`codes_swept`).
 `make plots CORNER=tt` draws that table as `doc/plots/tuning_curve.png` with gnuplot (Debian's gnuplot-nox, which CI does not need).
 `make bias CORNER=tt` runs the bias loop deck (closed-loop response and step of the bias lines, `benches/bias_loop.sp`) at one corner, outside CI.
