@@ -239,7 +239,7 @@ Review of the model, the logic flow and the production readout
      - The model bench compares against the whole circuit, not against the ring block it is fitted to.
      - The planted fault ``converter_input_long`` (the converters' input pair 4 um long) on the row model_typical.
    * - 34
-     - The datasheet gave START as edge-triggered; no document listed the band misses at ss, 1.98 V, 85 C.
+     - START was documented as edge-triggered; band misses at ss, 1.98 V, 85 C went unlisted.
      - low
-     - The START row gives its CLK_REF sampling; README, datasheet and signoff/pending list the crossing.
-     - ``tuning`` at ss_hot, vdd 1.98 V.
+     - START row gives its sampling; README, datasheet and pending list the crossing.
+     - ``tuning`` at ss_hot, 1.98 V; ``logic``: start_high_at_reset, start_pulse_28ns, start_pulse_32ns.

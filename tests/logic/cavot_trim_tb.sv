@@ -284,6 +284,35 @@ module cavot_trim_tb;
             fail($sformatf("window count moved %0d times after DONE", count_moves));
     endtask
 
+    // START against CLK_REF: after a reset, a pulse of width_ns that begins 3 ns after a
+    // CLK_REF rising edge, and whether a search follows
+    task automatic run_start_pulse(input string name, input real width_ns,
+                                   input bit expect_search);
+        real start_time, periods;
+        bit  seen;
+        int  failures_before;
+
+        failures_before = failures;
+        restart();
+        @(posedge CLK_REF);
+        #3.0;
+        START      = 1'b1;
+        start_time = $realtime;
+        #(width_ns);
+        START = 1'b0;
+        wait_done(start_time, seen, periods);
+        if (seen != expect_search)
+            fail($sformatf("a %0.1f ns START pulse %s a search", width_ns,
+                           seen ? "started" : "did not start"));
+        if (expect_search && TRIM !== 4'b0101)
+            fail($sformatf("trim %b, expected 0101", TRIM));
+        if (!expect_search && (TRIM !== 4'b0000 || DONE !== 1'b0))
+            fail($sformatf("trim %b, done %b without a search", TRIM, DONE));
+        $display("case %s: trim %b, done %b, valid %b, %0.2f periods, %s",
+                 name, TRIM, DONE, VALID, periods,
+                 (failures == failures_before) ? "pass" : "FAIL");
+    endtask
+
     // run one search and judge it
     task automatic run_search(input string name, input logic [3:0] expected_trim,
                               input logic expected_valid, input int expected_highest);
@@ -538,6 +567,24 @@ module cavot_trim_tb;
         $display("case reset_during_search: trim %b, done %b, valid %b, %s",
                  TRIM, DONE, VALID, (failures == failures_before) ? "pass" : "FAIL");
         run_search("after_reset", 4'b0101, 1'b1, -1);
+
+        // START's sampling on CLK_REF, as the datasheet gives it
+        // A START already high when reset is released starts nothing.
+        $display("START against CLK_REF and reset");
+        failures_before = failures;
+        START = 1'b1;
+        restart();
+        start_time = $realtime;
+        wait_done(start_time, seen, periods);
+        if (seen || TRIM !== 4'b0000 || DONE !== 1'b0)
+            fail($sformatf("a START high through reset release started a search (trim %b, done %b)",
+                           TRIM, DONE));
+        START = 1'b0;
+        $display("case start_high_at_reset: trim %b, done %b, valid %b, %s",
+                 TRIM, DONE, VALID, (failures == failures_before) ? "pass" : "FAIL");
+        // A pulse that falls before the next CLK_REF rising edge is lost; one a period long is seen.
+        run_start_pulse("start_pulse_28ns", 28.0, 1'b0);
+        run_start_pulse("start_pulse_32ns", 32.0, 1'b1);
 
         // VALID at the edges of its window of 29 to 35 counts
         // Slow rings end the search at 1111 and fast ones at 0000, so the final code's
