@@ -243,3 +243,65 @@ Review of the model, the logic flow and the production readout
      - low
      - START row gives its sampling; README, datasheet and pending list the crossing.
      - ``tuning`` at ss_hot, 1.98 V; ``logic``: start_high_at_reset, start_pulse_28ns, start_pulse_32ns.
+
+Review of the band levers and the PLL mode
+------------------------------------------
+
+These findings were made on the plan for a change to the band and for the PLL mode, neither of which is built.
+Their figures come from hand reckoning of the loop and from whole-circuit transients of the levers run outside the project (architecture, What sets the band), not from the project's benches.
+Each fix stands in ``signoff/pending`` under the key given until the part it guards lands with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 35
+     - tt lands on 0101 (495.4 MHz) or 0110, so band_top there needs f(0.2 V)/f(0.6 V) of about 1.45; a ring at 1.38 gives 684 MHz.
+     - high
+     - Not built (review_tt_target). The target is 700(1+s)/515.6 at tt's step s.
+     - ``tuning``: f_top at every tt landing code and its printed f(0.2 V)/f(0.6 V).
+   * - 36
+     - A tail of 3.87 units reaches 694 MHz at tt but leaves ss_cold code 1111 at about 428 MHz (14 % low) and raises ff_cold's KVCO ratio.
+     - high
+     - Not built (review_tail_lever). The tail is not the typical corner's lever.
+     - ``tuning`` at tt, ss_cold, ss_hot and ff_cold in one run; ``search`` code table at ss_cold.
+   * - 37
+     - A fixed-level clamp with its gate at 1.2 V gives 360.5 MHz at ff_hot code 0011, and its level rises with temperature.
+     - high
+     - Not built (review_clamp_gate). A clamp gate from a diode-referenced line.
+     - ``tuning``: f_bottom at every ff_hot landing code, kvco_ratio at ff_cold, the crossing at ff, 1.62 V, 85 C.
+   * - 38
+     - Without the low-threshold diode, ff_cold's step between codes 0000 and 0001 is 14.9 % against 12.1 %.
+     - high
+     - Not built (review_code0_base). Code 0 keeps about 8.3 units at ff_cold.
+     - ``search``: max_step_pct at ff_cold; the README's between-corner estimate.
+   * - 39
+     - The loop's damping dropped a factor of 2 pi, so peaking reaches 5.3 to 5.7 dB at ff_hot.
+     - high
+     - Not built (review_pll_damping, pll_loop). One function of the loop's equations gives the prediction and the curve.
+     - The PLL bench prints each figure beside its prediction.
+   * - 40
+     - With C2 at a tenth of C1, peaking stays within 2 dB over only 2.8 to 1 of KVCO, against 8 to 1 over the band points.
+     - high
+     - Not built (review_pll_c2, pll_lpf). C2 at C1/40 or less.
+     - ``make pll`` over every corner's band points; pll_peaking at every corner.
+   * - 41
+     - 700 MHz needs VCONT below 0 V at the ff corners, so the loop would sit on a rail.
+     - medium
+     - Not built (review_pll_band_points). Band points at VCONT 0.25 and 0.95 V at each landing code.
+     - ``make pll`` prints which points it ran and why.
+   * - 42
+     - The divider is timed at 1.4 ns at ss while the ring reaches 877.5 MHz at ss_cold, and an RTL divider in d_cosim never drops an edge.
+     - high
+     - Not built (review_pll_divider, pll_divider_timing). Divider timed at about 1.0 ns at ss and 0.65 ns at ff.
+     - ``flow``: slack on the divider; the rail start in ``make pll``.
+   * - 43
+     - PLL runs of 10 to 15 us at every corner do not fit CI, which already misses its 2-core time.
+     - medium
+     - Not built (review_pll_ci, ci_time). One PLL deck timed at tt before any row lands.
+     - ``.ci/run``'s CPU-minutes and its 2-core run, in the README.

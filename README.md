@@ -47,7 +47,7 @@ The benches changed between the two runs. In the extracted column the swing is r
 | routed search logic: setup slack, hold slack, violations | at least 0 ns, at least 0 ns, 0 | 0.109 ns, 0.099 ns, 0 (OpenROAD flow, timed at its own Liberty corners) | | | | |
 
 The schematic ring carries none of the extracted ring's wiring (about 79 fF a node), so it runs 30 to 60 % faster: its codes are too fast for the trim at the ff corners (code 0000 at 34 and 22 % above 500 MHz, VALID low), and the node capacitance was set on the extracted ring.
-The band top misses at tt, ff_cold and ff_hot, and the band bottom at ff_hot, stand in `signoff/pending` with their attempts; every other row is met at every corner on the extracted ring.
+The band top misses at tt (row band_top), and at ff_cold and ff_hot (row band_top_fast, which the locked limits hold as out of reach with its records), and the band bottom misses at ff_hot. All of them stand in `signoff/pending` with their attempts, and every other row is met at every corner on the extracted ring.
 The tuning bench also prints what the ring keeps of its loads' tuning at each landing code, and the current of the swing clamp at the worst in-band sweep point (run of 956ed73, extracted ring):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |

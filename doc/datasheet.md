@@ -58,7 +58,7 @@ The band, KVCO and trim rows are judged at the worst code the search can land on
 
 | row | limit | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| band_top, f at VCONT 0.2 V (MHz) | at least 700 | E | 672.9, missed | 877.5 | 719.9 | 597.1, missed | 559.3, missed |
+| band_top (band_top_fast at ff_cold and ff_hot), f at VCONT 0.2 V (MHz) | at least 700 | E | 672.9, missed | 877.5 | 719.9 | 597.1, missed | 559.3, missed |
 | | | S | 617.7 | 955.1 | 741.8 | 817.0 | 698.4 |
 | | | M | 676.1 | 864.9 | 714.9 | 598.2 | 557.6 |
 | band_bottom, f at VCONT 1.0 V (MHz) | at most 350 | E | 313.0 | 214.5 | 257.6 | 339.8 | 408.9, missed |
@@ -116,12 +116,12 @@ The device's ratios are the drain current of one low-threshold load (W 4.5 um, L
 
 ### Rows not met
 
-- **band_top** misses at tt (672.9 MHz), ff_cold (597.1) and ff_hot (559.3), and **band_bottom** at ff_hot (408.9 MHz).
+- **band_top** misses at tt (672.9 MHz), **band_top_fast** at ff_cold (597.1) and ff_hot (559.3), and **band_bottom** at ff_hot (408.9 MHz). The locked limits hold band_top_fast as out of reach, with the records of its attempts.
   The conductance floor beside the loads, a fixed conductance about the size of the base, flattens the tuning curve at the fast corners, whose landing codes enable few segments, and the low-threshold swing clamp conducts in band there.
   The ring keeps only 0.72 to 0.84 of its load's own f(0.2 V)/f(0.6 V).
   Both stand in `signoff/pending` with their attempts.
   A cell with a floor beside each segment, switched with it, and a standard-threshold clamp met band_bottom at every corner and band_top at ff_cold, but missed band_top at tt (689.8 MHz) and ss_hot (640.5 MHz), start-up at ss_hot (20.59 ns) and the KVCO ratio at ff_cold (3.06), so it was not kept (`doc/failures.md`).
-  At ff_hot band_top needs the ring to keep all of its load's ratio at steps of about 5 %, which a linear binary trim cannot give over the measured spread; that reckoning is in `signoff/pending`.
+  At ff_hot band_top_fast needs the ring to keep all of its load's ratio at steps of about 5 %, which a linear binary trim cannot give over the measured spread; that reckoning is in `signoff/pending`.
   At ss, 1.98 V and 85 C, outside the locked corners, both band edges also miss (see the README's crossing table).
 - The stretch rows f_top_typical and the two quadrature sigma rows are missed. They gate nothing.
 - At ss, 1.98 V and -40 C, outside the locked corners, the KVCO ratio is 3.70 (see the README's crossing table); it stands in `signoff/pending`.

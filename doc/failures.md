@@ -327,3 +327,10 @@ Loads at 0.7 and 0.8 um with no capacitor went too far: ss_cold code 1000 latche
 The redrawn ring carried about 105 fF of extracted capacitance on each output against 78 fF for the drawn cell, most of it metal inside the larger pair and the longer load rows, about 12 fF from the floors.
 The node capacitor was sized on the extracted whole circuit: at 0.85 um ff_cold code 0000 ran at 567.8 MHz, over the 540 MHz the trim needs; at 1.35 um tt code 0110 ran at 518.6 MHz, which the search can read as too fast and land on 0101 (484.7 MHz, about 670 MHz at 0.2 V); 1.45 um gave 520.7 and 512.3 MHz.
 At 0.85 um the capacitors met the metal4 of the ENB and NGATE lines (met4.2, four places) and had to move right of them.
+
+## CI held to 2 cores ran past CI's limit
+
+The clean clone of commit cd565fa, held to 2 cores by `taskset -c 0,1` on an 8-core machine, took 176 min 50 s and 352.0 CPU-minutes, with the same figures as the 8-core runs, against 100 minutes and the 120 at which CI stops a run.
+Its jobs took 15.3 to 23.6 minutes for each search, 21.5 to 27.4 for each tuning, 9.0 to 19.0 for each model fit, 22.7 for the 30 quadrature samples and 13.8 for the planted faults.
+The cause of its CPU time, 2.1 times the 168.6 CPU-minutes of the 8-core run of 58ccc29 on the same benches, was not analysed.
+No fix has been made yet, and the miss stands in `signoff/pending` (ci_time).
